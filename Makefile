@@ -1,36 +1,68 @@
 # Livarix
 
+SHELL := /bin/bash
 SIGNOFF ?= signoff
 CONFIG := signoff/livarix.toml
-PYTHON ?= python3
+BASE_PYTHON ?= python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python3
+MIXER := build/mixer
 
-.PHONY: all mixer s11 trim clkgen check logic logic-power signoff timing clean
+# Benches under signoff call python3, which must be the one of the environment
+WITH_VENV := PATH=$(abspath $(VENV))/bin:$$PATH
+
+.PHONY: all venv mixer s11 trim clkgen check logic logic-power layout layout-plot signoff timing clean
 
 all: check
 
-# Whole-circuit conversion gain at the typical corner
-mixer:
-	$(SIGNOFF) sim $(CONFIG) mixer --corner tt
+# Python environment of the project
+venv: $(VENV)/installed
 
-s11 trim clkgen:
-	$(SIGNOFF) sim $(CONFIG) $@ --corner tt
+$(VENV)/installed: requirements.txt
+	@echo "creating $(VENV) from requirements.txt"
+	$(BASE_PYTHON) -m venv --system-site-packages $(VENV)
+	$(PYTHON) -m pip install --disable-pip-version-check --progress-bar off -r requirements.txt
+	touch $@
+
+# Whole-circuit conversion gain at the typical corner
+# signoff sim fails on every row outside its limit, pending or not, and model_cg has no figure
+# until the model exists. The target shows the bench's log as it runs, then the rows, and
+# passes when the bench ended with every figure it measures. make signoff judges the limits.
+mixer: venv
+	@rm -rf $(MIXER) && mkdir -p $(MIXER) && : > $(MIXER)/bench.log
+	@LIVARIX_LOG=$(abspath $(MIXER))/bench.log $(WITH_VENV) $(SIGNOFF) sim $(CONFIG) mixer --corner tt \
+	    > $(MIXER)/signoff.log 2>&1 & \
+	  tail -n +1 -f --pid=$$! $(MIXER)/bench.log; \
+	  wait $$!; echo "signoff sim ended with exit code $$?:"; cat $(MIXER)/signoff.log
+	$(PYTHON) bench/mixer.py --check $(MIXER)/bench.log
+
+s11 trim clkgen: venv
+	$(WITH_VENV) $(SIGNOFF) sim $(CONFIG) $@ --corner tt
 
 # Tests that CI runs
 check: logic
 	$(PYTHON) -m pytest -q tests
 
-logic:
+logic: venv
 	$(PYTHON) tests/rtl/run_logic.py --build build/logic
 
-logic-power:
+logic-power: venv
 	$(PYTHON) bench/logic_power.py tests/cases/lut_lo7.hex build/logic_power
 
 # CPU seconds per simulated ns of the whole circuit
-timing:
+timing: venv
 	$(PYTHON) bench/timing.py build/timing
 
-signoff:
-	$(SIGNOFF) run $(CONFIG)
+# Slice array layout from the sizes in spice/slice_array.sp, into build/layout
+layout:
+	klayout -zz -r layout/slice_array.py
+
+# Picture of the slice array in doc/
+layout-plot: layout
+	klayout -zz -r layout/plot.py
+
+signoff: venv layout
+	$(WITH_VENV) $(SIGNOFF) run $(CONFIG)
 
 clean:
 	rm -rf build spec

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
-"""S11 bench: ten tones from 0.156 to 1.875 GHz into the whole running circuit."""
+"""S11 bench: ten tones from 0.0625 to 1.906 GHz into the whole running circuit."""
 
-import math
 import os
 import sys
 from pathlib import Path
@@ -12,11 +11,14 @@ from livarix import chip, lut, measure, waves  # noqa: E402
 
 SAMPLE_RATE = 4e9
 WINDOW = 32e-9
-SETTLE = 4e-9
 BIN = 1 / WINDOW
-# Tones on 31.25 MHz bins whose images about every multiple of 1 GHz (one sampler's rate)
-# land on no other tone, so each reflected wave is read clean.
-TONE_BINS = (5, 11, 15, 19, 26, 35, 44, 50, 55, 60)
+# The window opens once every lane runs: release at 1.5 ns, entry 0 captured at most 6.5 ns
+# later and entry 3 0.75 ns after that.
+SETTLE = 9e-9
+# Tones on 31.25 MHz bins beyond both ends of 0.1 to 1.9 GHz. No tone sits on another's
+# image f + n GHz or n GHz - f (one sampler's rate), nor on its own, so each reflected wave is
+# read clean.
+TONE_BINS = (2, 8, 14, 21, 27, 36, 41, 47, 54, 61)
 TONE_VOLTS = 0.01
 SAVES = ["v(rfsrc)", "v(pin)"]
 
@@ -51,7 +53,9 @@ def main():
     found = measure.reflection(table["time"], volts, amps, freqs, SETTLE, stop)
     for freq, value in zip(freqs, found):
         print(f"s11 at {freq / 1e9:.4f} GHz: {value:.2f} dB", flush=True)
-    print(f"s11_max_db = {max(found):.3f}")
+    worst, where = measure.worst_reflection(table["time"], volts, amps, freqs, SETTLE, stop)
+    print(f"worst s11 at {where / 1e9:.4f} GHz", flush=True)
+    print(f"s11_max_db = {worst:.3f}")
 
 
 if __name__ == "__main__":

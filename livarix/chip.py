@@ -1,8 +1,11 @@
 """The whole Livarix circuit in ngspice, with the logic under d_cosim."""
 
+import math
 import os
 import re
 import subprocess
+import sys
+import threading
 from pathlib import Path
 
 from . import lut
@@ -15,6 +18,8 @@ GROUPS = 5
 TRIM_BITS = 6
 LOG_ERRORS = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
                         r"unable to open|undefined parameter|could not find", re.I | re.M)
+PROGRESS = re.compile(r"^simulated \S+ ns of \S+ ns$")
+_SAYING = threading.Lock()
 
 
 def analog_ports():
@@ -64,11 +69,27 @@ def _vector(nodes):
     return "[ " + " ".join(nodes) + " ]"
 
 
+def transient(step, stop, every):
+    """Control lines that run the transient in pieces of `every` seconds and echo the time reached."""
+    marks = [every * number for number in range(1, math.ceil(stop / every - 1e-6))]
+    if not marks:
+        return [f"tran {step:.4g} {stop:.4g}", f"echo simulated {stop * 1e9:g} ns of {stop * 1e9:g} ns"]
+
+    # A 'stop when' stays armed after it fires, so each one is deleted before the run resumes.
+    # 'delete all' also drops the save list, which the running analysis has already taken.
+    lines = [f"stop when time > {marks[0]:.4g}", f"tran {step:.4g} {stop:.4g}"]
+    for mark, following in zip(marks, marks[1:] + [None]):
+        lines += [f"echo simulated {mark * 1e9:g} ns of {stop * 1e9:g} ns", "delete all"]
+        lines += ([f"stop when time > {following:.4g}"] if following else []) + ["resume"]
+    return lines + [f"echo simulated {stop * 1e9:g} ns of {stop * 1e9:g} ns"]
+
+
 def deck(title, *, vdd, stimulus, saves, stop, data, vvp, header, netlist,
-         trims=(32, 32, 32, 32), trim_ext=1, release=1.5e-9, step=20e-12):
+         trims=(32, 32, 32, 32), trim_ext=1, release=1.5e-9, step=20e-12, every=2e-9):
     """A whole-circuit deck: power-up, 4 GHz clock through 50 ohm, logic, DUT and IF loads.
 
     stimulus holds the lines that drive node pin (the IP's rf pin); saves are the vectors written to data.
+    The run echoes the simulated time every `every` seconds.
     """
     trim_levels = [(trim >> bit) & 1 for trim in trims for bit in range(TRIM_BITS)]
     inputs = [f"lclk{k}" for k in range(SAMPLERS)] + ["rst_n", "vdd" if trim_ext else "0"]
@@ -78,12 +99,13 @@ def deck(title, *, vdd, stimulus, saves, stop, data, vvp, header, netlist,
     digital_out = [f"do_{node}" for node in outputs]
     driven = set(analog_ports()) | {"join", "cmp_clk", "cmp_swap"}
     bridged = [(digital, node) for digital, node in zip(digital_out, outputs) if node in driven]
-    ports = ["vdd", "0", "pin", "clk4g", "outp", "outn"] + [f"lclk{k}" for k in range(SAMPLERS)] + analog_ports()
+    ports = ["vdd", "0", "vdd_clk", "pin", "clk4g", "outp", "outn"] + [f"lclk{k}" for k in range(SAMPLERS)] + analog_ports()
     ports += ["join", "cmp_clk", "cmp_swap", "cmp_q"]
 
     lines = [f"* {title}", f".include {header}", f".include {netlist}",
              f".include {ROOT / 'spice' / 'sampler.sp'}", f".include {ROOT / 'spice' / 'livarix.sp'}", ""]
-    lines += ["* supply from power-up", f"vsup vdd 0 pwl(0 0 500p {vdd})", ""]
+    lines += ["* supplies from power-up, the clock generator on its own pin", f"vsup vdd 0 pwl(0 0 500p {vdd})",
+              f"vsupclk vdd_clk 0 pwl(0 0 500p {vdd})", ""]
     lines += ["* 4 GHz clock through 50 ohm, 25 ps edges", f"vclk clksrc 0 pulse(0 {vdd} 0 25p 25p 100p 250p)",
               "rclk clksrc clk4g 50", ""]
     lines += ["* RF source"] + list(stimulus) + [""]
@@ -101,8 +123,8 @@ def deck(title, *, vdd, stimulus, saves, stop, data, vvp, header, netlist,
               f"aout {_vector(d for d, _ in bridged)} {_vector(n for _, n in bridged)} tovolts", ""]
     lines += ["* device under test", "xdut " + " ".join(ports) + " livarix", ""]
 
-    lines += [".control", "set wr_singlescale", "set wr_vecnames", "save " + " ".join(saves),
-              f"tran {step:.4g} {stop:.4g}", f"wrdata {data} " + " ".join(saves), "quit 0", ".endc", ".end"]
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", "save " + " ".join(saves)]
+    lines += transient(step, stop, every) + [f"wrdata {data} " + " ".join(saves), "quit 0", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -113,31 +135,57 @@ def environment():
     return dict(os.environ)
 
 
+def say(text, stream=None):
+    """Print a line, and add it to the file named by LIVARIX_LOG when that is set."""
+    with _SAYING:
+        print(text, file=stream or sys.stdout, flush=True)
+        if log := os.environ.get("LIVARIX_LOG"):
+            with open(log, "a") as stream:
+                stream.write(text + "\n")
+
+
+def _relay(name, stream, log):
+    """Copy ngspice's output to its log, and pass on the lines that tell the simulated time."""
+    with log:
+        for line in stream:
+            log.write(line)
+            if PROGRESS.match(line):
+                log.flush()
+                say(f"{name}: {line.strip()}")
+
+
 def run(decks, folder):
     """Run the decks as parallel ngspice processes, one thread each; returns their CPU seconds.
 
-    Any failure raises.
+    Any failure raises. ngspice's output goes to NAME.log beside each deck, and its progress lines
+    are printed as they come.
     """
     folder = Path(folder).resolve()
     running = []
     for name, text in decks.items():
         path = folder / f"{name}.sp"
         path.write_text(text)
-        log = (folder / f"{name}.log").open("w")
-        print(f"starting ngspice on {path.name}", flush=True)
-        running.append((name, subprocess.Popen(["ngspice", "-b", str(path)], cwd=folder, stdout=log,
-                                               stderr=subprocess.STDOUT, env=environment()), log))
+        say(f"starting ngspice on {path.name}")
+
+        # Line buffering, so that the progress lines arrive while the run goes on
+        process = subprocess.Popen(["stdbuf", "-oL", "ngspice", "-b", str(path)], cwd=folder, stdout=subprocess.PIPE,
+                                   stderr=subprocess.STDOUT, env=environment(), text=True, errors="replace")
+        relay = threading.Thread(target=_relay, args=(name, process.stdout, (folder / f"{name}.log").open("w")))
+        relay.start()
+        running.append((name, process, relay))
+
     failed, seconds = [], {}
-    for name, process, log in running:
+    for name, process, relay in running:
         _, status, usage = os.wait4(process.pid, 0)
         process.returncode = code = os.waitstatus_to_exitcode(status)
         seconds[name] = usage.ru_utime + usage.ru_stime
-        log.close()
+        relay.join()
+        process.stdout.close()
         text = (folder / f"{name}.log").read_text(errors="replace")
         if code != 0 or LOG_ERRORS.search(text):
             found = LOG_ERRORS.search(text)
             failed.append(f"{name}: exit {code}" + (f", '{found.group(0).strip()}'" if found else ""))
-        print(f"ngspice on {name}.sp ended with exit code {code}", flush=True)
+        say(f"ngspice on {name}.sp ended with exit code {code}")
     if failed:
         raise MeasureError("ngspice failed: " + "; ".join(failed))
     return seconds

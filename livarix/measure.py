@@ -1,6 +1,7 @@
-"""Fourier gain, port waves, trim step and weight error."""
+"""Fourier gain, runs with the source inverted, port waves, power, trim step and weight error."""
 
 import math
+import re
 
 import numpy as np
 
@@ -41,12 +42,49 @@ def fourier(t, v, freq, start, stop, points_per_period=64):
     return 2.0 * np.mean(samples * phase)
 
 
+def _ratio_db(top, bottom, what):
+    top, bottom = abs(top), abs(bottom)
+    if not (math.isfinite(top) and math.isfinite(bottom)):
+        raise MeasureError(f"{what}: a component is not a number")
+    if bottom == 0 or top == 0:
+        raise MeasureError(f"{what}: the {'reference' if bottom == 0 else 'output'} holds nothing")
+    return 20 * math.log10(top / bottom)
+
+
 def gain_db(t, out, ref, out_freq, ref_freq, start, stop):
     """20 log10 of |out at out_freq| over |ref at ref_freq|."""
-    reference = abs(fourier(t, ref, ref_freq, start, stop))
-    if reference == 0:
-        raise MeasureError(f"the reference holds nothing at {ref_freq:g} Hz")
-    return 20 * math.log10(abs(fourier(t, out, out_freq, start, stop)) / reference)
+    return _ratio_db(fourier(t, out, out_freq, start, stop), fourier(t, ref, ref_freq, start, stop),
+                     f"output at {out_freq:g} Hz over reference at {ref_freq:g} Hz")
+
+
+def inverted_pair(first, second, freq, start, stop):
+    """Signal part and fixed part at freq of two runs, the second with its source inverted.
+
+    first and second are (t, v). The signal part is half the difference of the runs' complex
+    amplitudes and the fixed part, which does not follow the source, half their sum.
+    """
+    one = fourier(*first, freq, start, stop)
+    other = fourier(*second, freq, start, stop)
+    return (one - other) / 2, (one + other) / 2
+
+
+def pair_gain_db(first, second, out_freq, ref_freq, start, stop):
+    """Gain of the signal part alone, from two runs given as (t, out, ref) with the source inverted in the second.
+
+    A reference that does not change sign between the runs means the source was not inverted.
+    """
+    (t_first, out_first, ref_first), (t_second, out_second, ref_second) = first, second
+    reference, unfollowed = inverted_pair((t_first, ref_first), (t_second, ref_second), ref_freq, start, stop)
+    if abs(unfollowed) > 0.25 * abs(reference):
+        raise MeasureError(f"the reference at {ref_freq:g} Hz does not invert between the runs")
+    signal, _ = inverted_pair((t_first, out_first), (t_second, out_second), out_freq, start, stop)
+    return _ratio_db(signal, reference, f"signal part at {out_freq:g} Hz over reference at {ref_freq:g} Hz")
+
+
+def fixed_tone_dbc(first, second, freq, start, stop):
+    """Fixed part at freq over the signal part, in dB, from two runs given as (t, out) with the source inverted in the second."""
+    signal, fixed = inverted_pair(first, second, freq, start, stop)
+    return _ratio_db(fixed, signal, f"fixed part over signal part at {freq:g} Hz")
 
 
 def reflection(t, volts, amps, freqs, start, stop, z0=50.0):
@@ -62,24 +100,40 @@ def reflection(t, volts, amps, freqs, start, stop, z0=50.0):
         a = fourier(t, incident, freq, start, stop)
         if abs(a) < 1e-4 * np.max(np.abs(incident)):
             raise MeasureError(f"no incident wave at {freq:g} Hz")
-        found.append(20 * math.log10(abs(fourier(t, reflected, freq, start, stop) / a)))
+        found.append(_ratio_db(fourier(t, reflected, freq, start, stop), a, f"reflection at {freq:g} Hz"))
     return found
 
 
+def worst_reflection(t, volts, amps, freqs, start, stop, z0=50.0):
+    """The highest S11 in dB over the tones, with its frequency."""
+    if len(freqs) == 0:
+        raise MeasureError("no tone to measure S11 at")
+    found = reflection(t, volts, amps, freqs, start, stop, z0)
+    worst = max(range(len(found)), key=found.__getitem__)
+    return found[worst], freqs[worst]
+
+
 def mean_power(t, volts, amps, start, stop):
-    """Mean of volts times amps over the window, in watts."""
+    """Mean of volts times amps over the window, in watts.
+
+    Both waves are taken as piecewise linear, and the window's ends are interpolated.
+    """
     t, volts = _checked(t, volts, start, stop)
     _, amps = _checked(t, amps, start, stop)
-    inside = (t >= start) & (t <= stop)
+    inside = (t > start) & (t < stop)
     if inside.sum() < 2:
         raise MeasureError("the window holds fewer than two points")
-    return np.trapezoid(volts[inside] * amps[inside], t[inside]) / (t[inside][-1] - t[inside][0])
+    _, unique = np.unique(t, return_index=True)
+    times = np.concatenate([[start], t[inside], [stop]])
+    volts = np.interp(times, t[unique], volts[unique])
+    amps = np.interp(times, t[unique], amps[unique])
+    return float(np.trapezoid(volts * amps, times) / (stop - start))
 
 
 def signed_code(word):
     """'-0' is its own code: returns (sign, magnitude)."""
     text = str(word).strip()
-    if not text or text.lstrip("+-") == "" or not text.lstrip("+-").isdigit():
+    if not re.fullmatch(r"[+-]?[0-9]+", text):
         raise MeasureError(f"{word!r} is not a coefficient code")
     magnitude = int(text.lstrip("+-"))
     if magnitude > 31:

@@ -1,5 +1,6 @@
 """Tables written by ngspice's wrdata."""
 
+import math
 from pathlib import Path
 
 import numpy as np
@@ -19,18 +20,47 @@ def read_table(path, names):
     if len(lines) < 4:
         raise MeasureError(f"{path} holds {len(lines)} lines, too few for a waveform")
     header = [word.lower() for word in lines[0]]
+    if short := [number for number, line in enumerate(lines[1:], 2) if len(line) != len(header)]:
+        raise MeasureError(f"{path}:{short[0]}: {len(lines[short[0] - 1])} numbers under a header of {len(header)} names")
     try:
         rows = np.array([[float(word) for word in line] for line in lines[1:]])
     except ValueError as error:
         raise MeasureError(f"{path}: {error}") from None
-    if rows.ndim != 2 or rows.shape[1] != len(header):
-        raise MeasureError(f"{path}: rows do not match the header {' '.join(header)}")
+    if not np.all(np.isfinite(rows)):
+        raise MeasureError(f"{path}: a value is not a finite number")
     table = {"time": rows[:, 0]}
     for name in names:
         if name.lower() not in header:
             raise MeasureError(f"{path} has no column {name}; it has {' '.join(header)}")
         table[name] = rows[:, header.index(name.lower())]
     return table
+
+
+def read_figures(path, names):
+    """Figures printed as 'name = number' in a log, by name.
+
+    Every name asked for must be printed exactly once, as a finite number.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path} was not written")
+    found = {}
+    for line in path.read_text(errors="replace").splitlines():
+        name, equals, value = line.partition("=")
+        name = name.strip()
+        if not equals or name not in names:
+            continue
+        if name in found:
+            raise MeasureError(f"{path}: {name} is printed twice")
+        try:
+            found[name] = float(value)
+        except ValueError:
+            raise MeasureError(f"{path}: {name} is {value.strip()!r}, not a number") from None
+        if not math.isfinite(found[name]):
+            raise MeasureError(f"{path}: {name} is {value.strip()}")
+    if missing := [name for name in names if name not in found]:
+        raise MeasureError(f"{path} has no figure {', '.join(missing)}")
+    return found
 
 
 def read_records(path):
@@ -49,6 +79,8 @@ def read_records(path):
             records.append((words[0], int(words[1]), float(words[2]), float(words[3])))
         except ValueError:
             raise MeasureError(f"{path}:{number}: {line!r} is not numbers") from None
+        if not all(map(math.isfinite, records[-1][2:])):
+            raise MeasureError(f"{path}:{number}: {line!r} holds a value that is not a finite number")
     if not records:
         raise MeasureError(f"{path} holds no records")
     return records

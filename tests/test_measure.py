@@ -33,6 +33,16 @@ def test_gain_is_output_over_reference():
     assert measure.gain_db(t, pin, out, 250e6, 31.25e6, 0, 64e-9) == pytest.approx(6.0206, abs=0.01)
 
 
+def test_fourier_reads_its_own_window_only():
+    # a different tone and a DC level before the window must not count
+    t = uneven_time(50e-9) + 3e-9
+    late = t >= 13e-9
+    v = np.where(late, 0.3 * np.cos(2 * math.pi * 250e6 * t + 0.7), 1.0 + np.cos(2 * math.pi * 250e6 * t - 1.0))
+    value = measure.fourier(t, v, 250e6, 13e-9, 45e-9)
+    assert abs(value) == pytest.approx(0.3, rel=1e-3)
+    assert np.angle(value) == pytest.approx(0.7, abs=1e-3)
+
+
 def test_fourier_refuses_partial_periods_and_bad_windows():
     t = uneven_time(32e-9)
     v = np.sin(2 * math.pi * 100e6 * t)
@@ -46,6 +56,69 @@ def test_fourier_refuses_partial_periods_and_bad_windows():
     garbled[100] = np.nan
     with pytest.raises(MeasureError):
         measure.fourier(t, garbled, 100e6, 0, 30e-9)
+
+
+def test_gain_needs_a_reference_and_an_output():
+    t = uneven_time(64e-9)
+    tone = 0.01 * np.sin(2 * math.pi * 31.25e6 * t)
+    for out, ref in ((tone, np.zeros_like(t)), (np.zeros_like(t), tone)):
+        with pytest.raises(MeasureError):
+            measure.gain_db(t, out, ref, 31.25e6, 31.25e6, 0, 64e-9)
+
+
+# runs with the source inverted
+
+IF = 31.25e6
+RF = 281.25e6
+
+
+def mixer_run(phase, signal=0.02, fixed=0.005, pin=0.025, seed=1, stop=54e-9):
+    """A mixer output whose signal follows the source phase and whose fixed tone does not."""
+    t = uneven_time(stop, 40000, seed)
+    sign = 1.0 if phase == 0 else -1.0
+    out = sign * signal * np.cos(2 * math.pi * IF * t + 0.4) + fixed * np.cos(2 * math.pi * IF * t - 1.1)
+    out += 0.03 * np.cos(2 * math.pi * 4 * IF * t) + np.where(t < 10e-9, 0.2, 0.0)
+    ref = sign * pin * np.sin(2 * math.pi * RF * t) + 0.002 * np.sin(2 * math.pi * 1e9 * t)
+    return t, out, ref
+
+
+def test_inverted_pair_splits_signal_and_fixed_parts():
+    first, second = mixer_run(0, seed=1), mixer_run(180, seed=2)
+    signal, fixed = measure.inverted_pair(first[:2], second[:2], IF, 22e-9, 54e-9)
+    assert abs(signal) == pytest.approx(0.02, rel=1e-3)
+    assert np.angle(signal) == pytest.approx(0.4, abs=1e-3)
+    assert abs(fixed) == pytest.approx(0.005, rel=1e-3)
+    assert np.angle(fixed) == pytest.approx(-1.1, abs=1e-3)
+
+
+def test_pair_gain_and_fixed_tone_of_known_runs():
+    # gain 0.02 / 0.025, fixed tone 0.005 / 0.02
+    for first, second in ((mixer_run(0, seed=1), mixer_run(180, seed=2)), (mixer_run(180, seed=2), mixer_run(0, seed=1))):
+        assert measure.pair_gain_db(first, second, IF, RF, 22e-9, 54e-9) == pytest.approx(-1.938, abs=0.01)
+        assert measure.fixed_tone_dbc(first[:2], second[:2], IF, 22e-9, 54e-9) == pytest.approx(-12.041, abs=0.01)
+
+
+def test_fixed_tone_above_the_signal_is_positive():
+    first = mixer_run(0, signal=0.004, fixed=0.012, seed=3)
+    second = mixer_run(180, signal=0.004, fixed=0.012, seed=4)
+    assert measure.fixed_tone_dbc(first[:2], second[:2], IF, 22e-9, 54e-9) == pytest.approx(9.542, abs=0.01)
+    assert measure.pair_gain_db(first, second, IF, RF, 22e-9, 54e-9) == pytest.approx(-15.918, abs=0.01)
+
+
+def test_pair_needs_an_inverted_source():
+    with pytest.raises(MeasureError):
+        measure.pair_gain_db(mixer_run(0, seed=1), mixer_run(0, seed=2), IF, RF, 22e-9, 54e-9)
+
+
+def test_pair_refuses_a_short_or_garbled_run():
+    first, second = mixer_run(0, seed=1), mixer_run(180, seed=2, stop=40e-9)
+    with pytest.raises(MeasureError):
+        measure.pair_gain_db(first, second, IF, RF, 22e-9, 54e-9)
+    t, out, ref = mixer_run(180, seed=2)
+    out = out.copy()
+    out[5000] = np.nan
+    with pytest.raises(MeasureError):
+        measure.fixed_tone_dbc(first[:2], (t, out), IF, 22e-9, 54e-9)
 
 
 # port waves
@@ -85,6 +158,15 @@ def test_worst_reflection_in_both_orders():
         assert max(measure.reflection(t, volts, amps, [250e6, 1500e6], 0, 32e-9)) == pytest.approx(20 * math.log10(0.45), abs=0.05)
 
 
+def test_worst_reflection_is_picked_in_both_orders():
+    t = uneven_time(32e-9, 60000)
+    for gammas, worst in (([0.1, 0.45], 1500e6), ([0.45, 0.1], 250e6)):
+        volts, amps = port(t, [250e6, 1500e6], gammas)
+        value, where = measure.worst_reflection(t, volts, amps, [250e6, 1500e6], 0, 32e-9)
+        assert value == pytest.approx(20 * math.log10(0.45), abs=0.05)
+        assert where == worst
+
+
 def test_reflection_needs_a_tone():
     t = uneven_time(32e-9)
     volts, amps = port(t, [500e6], [0.2])
@@ -98,6 +180,42 @@ def test_mean_power():
     t = uneven_time(10e-9)
     amps = 5e-3 + 2e-3 * np.sin(2 * math.pi * 1e9 * t)
     assert measure.mean_power(t, np.full_like(t, 1.2), amps, 0, 10e-9) == pytest.approx(6e-3, rel=1e-3)
+
+
+def test_mean_power_reads_its_own_window_only():
+    # a start-up surge before the window must not count, and volts and amps both matter
+    t = uneven_time(30e-9) + 1e-9
+    amps = np.where(t < 12e-9, 40e-3, 5e-3) + 2e-3 * np.sin(2 * math.pi * 1e9 * t)
+    volts = np.where(t < 12e-9, 0.6, 1.2)
+    assert measure.mean_power(t, volts, amps, 12e-9, 30e-9) == pytest.approx(6e-3, rel=1e-3)
+    assert measure.mean_power(t, volts, 2 * amps, 12e-9, 30e-9) == pytest.approx(12e-3, rel=1e-3)
+
+
+def test_mean_power_interpolates_the_window_ends():
+    # 1 A to 1 s, rising to 3 A at 2 s: 3.25 J from 0.5 to 2.25 s at 1 V
+    t = np.array([0.0, 1.0, 2.0, 3.0])
+    amps = np.array([1.0, 1.0, 3.0, 3.0])
+    assert measure.mean_power(t, np.ones(4), amps, 0.5, 2.25) == pytest.approx(3.25 / 1.75, rel=1e-9)
+
+
+def test_mean_power_refuses_garbled_or_short_input():
+    t = uneven_time(10e-9)
+    volts, amps = np.full_like(t, 1.2), np.full_like(t, 5e-3)
+    for bad in (volts, amps):
+        garbled = bad.copy()
+        garbled[50] = np.nan
+        with pytest.raises(MeasureError):
+            measure.mean_power(t, garbled if bad is volts else volts, garbled if bad is amps else amps, 0, 10e-9)
+    with pytest.raises(MeasureError):
+        measure.mean_power(t, volts[:-1], amps[:-1], 0, 10e-9)
+    with pytest.raises(MeasureError):
+        measure.mean_power(t, volts, amps[:-1], 0, 10e-9)
+    with pytest.raises(MeasureError):
+        measure.mean_power(t, volts, amps, 2e-9, 12e-9)
+    with pytest.raises(MeasureError):
+        measure.mean_power(t, volts, amps, -1e-9, 5e-9)
+    with pytest.raises(MeasureError):
+        measure.mean_power(t, volts, amps, 5e-9, 5e-9)
 
 
 # trim step and weight error
@@ -174,3 +292,13 @@ def test_weight_error_needs_every_code():
         measure.signed_code("+32")
     with pytest.raises(MeasureError):
         measure.signed_code("x3")
+
+
+def test_signed_code_takes_one_sign_at_most():
+    assert measure.signed_code("-0") == (-1, 0)
+    assert measure.signed_code("+0") == (1, 0)
+    assert measure.signed_code("17") == (1, 17)
+    assert measure.signed_code(" -31 ") == (-1, 31)
+    for word in ("+-3", "-+3", "--3", "++3", "3-", "+", "", "- 3", "3.0"):
+        with pytest.raises(MeasureError):
+            measure.signed_code(word)

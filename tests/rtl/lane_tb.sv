@@ -10,6 +10,8 @@ module lane_tb;
   localparam int ENTRIES = 128;
   localparam int CHECKED = 3 * ENTRIES;
   localparam int START_LIMIT = 12 * CYCLE;
+  localparam int FIRST_EARLIEST = 5500;
+  localparam int FIRST_LATEST = 6500;
   localparam int SHOWN = 40;
 
   logic [3:0]   phase = '0;
@@ -104,8 +106,9 @@ module lane_tb;
       started    = 1;
       expected   = 0;
       first_time = $time;
-      if ($time - release_time > START_LIMIT)
-        fail($sformatf("entry 0 captured %0t ps after release", $time - release_time));
+      if ($time - release_time < FIRST_EARLIEST || $time - release_time > FIRST_LATEST)
+        fail($sformatf("entry 0 captured %0t ps after release, outside %0d to %0d ps",
+                       $time - release_time, FIRST_EARLIEST, FIRST_LATEST));
     end
 
     entry = expected % ENTRIES;

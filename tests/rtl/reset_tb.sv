@@ -34,12 +34,27 @@ module reset_tb;
   logic [205:0] ever_unknown = '0;
   int failures = 0;
   bit clocks_on = 0;
+  bit watching = 0;
 
   livarix_logic dut (.*);
 
   for (genvar i = 0; i < 206; i++) begin : bits
     assign unknown[i] = outputs[i] !== 1'b0 && outputs[i] !== 1'b1;
   end
+
+  // Watch every output from the first reset on
+  // The watch opens 1 ps after rst_n first falls, once the asynchronous reset has acted.
+  initial begin
+    wait (rst_n === 1'b0);
+    #1 watching = 1;
+  end
+
+  always @(unknown or watching)
+    if (watching && unknown != '0) begin
+      if ((unknown & ~ever_unknown) != '0)
+        $display("FAIL at %0t ps: %0d output bits unknown", $time, $countones(unknown));
+      ever_unknown |= unknown;
+    end
 
   // Rotate the phases once the clocks run
   always begin
