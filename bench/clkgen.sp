@@ -10,19 +10,21 @@ Clock generator bench
 .option method=gear reltol=1e-3
 
 * Supply ramp from zero, so the ring starts from a power-up state
+* The loads of the samplers have their own supply, so idd is the clock generator's alone.
 vvdd vdd 0 pwl(0 0 100p {vdd})
+vload load 0 pwl(0 0 100p {vdd})
 
 * Clock source, 50 ohm and 25 ps edges
 vclk source 0 pulse(0 {vdd} 0 25p 25p {period/2-25p} {period})
 rclk source clk4g 50
 
-xdut clk4g ph0 ph1 ph2 ph3 lclk0 lclk1 lclk2 lclk3 vdd 0 clkgen
+xdut clk4g ph0 ph1 ph2 ph3 lclk0 lclk1 lclk2 lclk3 clks vdd 0 clkgen
 
-* Sampler phase inputs, four of 15 fF on each phase
-xload0 ph0 sink0 vdd 0 phase_input m=4
-xload1 ph1 sink1 vdd 0 phase_input m=4
-xload2 ph2 sink2 vdd 0 phase_input m=4
-xload3 ph3 sink3 vdd 0 phase_input m=4
+* Sampler retime flops, four data inputs on each phase
+xflop0 ph0 clocal0 load 0 flop_input m=4
+xflop1 ph1 clocal1 load 0 flop_input m=4
+xflop2 ph2 clocal2 load 0 flop_input m=4
+xflop3 ph3 clocal3 load 0 flop_input m=4
 
 * Phase wiring to the four samplers, wire estimate
 cw_ph0 ph0 0 150f
@@ -30,20 +32,40 @@ cw_ph1 ph1 0 150f
 cw_ph2 ph2 0 150f
 cw_ph3 ph3 0 150f
 
+* Local clock buffers of the four samplers
+xlocal0 clks clocal0 load 0 local_buffer
+xlocal1 clks clocal1 load 0 local_buffer
+xlocal2 clks clocal2 load 0 local_buffer
+xlocal3 clks clocal3 load 0 local_buffer
+cw_clks clks 0 120f
+
 * Lane clock trees, wire and gate estimate
 cw_lclk0 lclk0 0 50f
 cw_lclk1 lclk1 0 50f
 cw_lclk2 lclk2 0 50f
 cw_lclk3 lclk3 0 50f
 
-.subckt phase_input in out vdd vss
-xn out in vss vss sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=1.02p ps=7.36u pd=7.36u
-xp out in vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=2.04p ps=13.36u pd=13.36u
-.ends phase_input
+* First two stages of a sampler's TSPC retime flop, the load on its data and clock
+.subckt flop_input d ck vdd vss
+xpa s1 d vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xpb x ck s1 vdd sg13_lv_pmos w=2.3u l=0.13u ng=1 as=0.782p ad=0.782p ps=5.28u pd=5.28u
+xna x d vss vss sg13_lv_nmos w=1.3u l=0.13u ng=1 as=0.442p ad=0.442p ps=3.28u pd=3.28u
+xpc y ck vdd vdd sg13_lv_pmos w=2.8u l=0.13u ng=1 as=0.952p ad=0.952p ps=6.28u pd=6.28u
+xnb y x s2 vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u
+xnc s2 ck vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u
+.ends flop_input
+
+* Local clock buffer of one sampler
+.subckt local_buffer in out vdd vss
+xn1 mid in vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xp1 mid in vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u
+xn2 out mid vss vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=2.04p ps=13.36u pd=13.36u
+xp2 out mid vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4 as=3.06p ad=3.06p ps=20.04u pd=20.04u
+.ends local_buffer
 
 .control
 set num_threads=1
-save clk4g ph0 ph1 ph2 ph3 lclk0 lclk1 lclk2 lclk3 vvdd#branch
+save clk4g clks ph0 ph1 ph2 ph3 lclk0 lclk1 lclk2 lclk3 vvdd#branch
 
 * Keep loop values in the constant plot, visible from every run
 let fmax = 0
@@ -110,6 +132,33 @@ foreach fghz 4 4.5 5 5.5 6 7
       let k = k + 1
     end
 
+    * Time every phase edge from the clks rise before it
+    * The first clks rise after t - tclk is the one before t, as clks rises once a period.
+    let after_clks = vector(8)*0 - 1
+    let k = 0
+    repeat 4
+      let tfrom = rise[k] - tclk
+      let tcs = -1
+      meas tran tcs when v(clks)=$&half rise=1 from=$&tfrom
+      let after_clks[2*k] = rise[k] - tcs
+      let tfrom = fall[k] - tclk
+      let tcs = -1
+      meas tran tcs when v(clks)=$&half rise=1 from=$&tfrom
+      let after_clks[2*k + 1] = fall[k] - tcs
+      let k = k + 1
+    end
+
+    * Measure the duty and swing of clks, which the local buffers need whole
+    let tcs = -1
+    let tcsf = -1
+    meas tran tcs when v(clks)=$&half rise=1 from=$&tcheck
+    meas tran tcsf when v(clks)=$&half fall=1 from=$&tcs
+    let tend = tcheck + 2e-9
+    let clks_top = 0
+    let clks_bottom = 0
+    meas tran clks_top max v(clks) from=$&tcheck to=$&tend
+    meas tran clks_bottom min v(clks) from=$&tcheck to=$&tend
+
     * Find the clk4g rising edges just before the ph0 edges
     let tfrom = rise[0] - tclk
     let tcr = -1
@@ -117,7 +166,6 @@ foreach fghz 4 4.5 5 5.5 6 7
     let tfrom = fall[0] - tclk
     let tcf = -1
     meas tran tcf when v(clk4g)=$&half rise=1 from=$&tfrom
-    let tend = tcheck + 2e-9
     let iavg = 0
     meas tran iavg avg vvdd#branch from=$&tcheck to=$&tend
 
@@ -151,6 +199,22 @@ foreach fghz 4 4.5 5 5.5 6 7
       let ph0_fall_after_clk_ps = 1e12*(fall[0] - tcf)
       echo ph0_rise_after_clk_ps = $&ph0_rise_after_clk_ps
       echo ph0_fall_after_clk_ps = $&ph0_fall_after_clk_ps
+    end
+    if edges_ok and (vecmax(after_clks) lt tclk) and (vecmin(after_clks) ge 0)
+      let phase_after_clks_min_ps = 1e12*vecmin(after_clks)
+      let phase_after_clks_max_ps = 1e12*vecmax(after_clks)
+      echo phase_after_clks_min_ps = $&phase_after_clks_min_ps
+      echo phase_after_clks_max_ps = $&phase_after_clks_max_ps
+    else
+      echo phase_after_clks_ps: a phase or clks edge was not found
+    end
+    if (tcs gt 0) and (tcsf gt tcs)
+      let clks_duty_pct = 100*(tcsf - tcs)/tclk
+      let clks_swing_pct = 100*(clks_top - clks_bottom)/vsupply
+      echo clks_duty_pct = $&clks_duty_pct
+      echo clks_swing_pct = $&clks_swing_pct
+    else
+      echo clks_duty_pct: no clks edge was found
     end
     if iavg lt 0
       let idd_ma = -1e3*iavg

@@ -32,6 +32,10 @@ rshr phase1 shr 50
 rxfr phase2 xfr 50
 rrst phase3 rst 50
 
+* 4 GHz sampler clock through 50 ohm, rising about 90 ps before each phase edge, as clks does
+vclk clock 0 pulse(0 {vdd} 193p 25p 25p 100p 250p)
+rclk clock clk 50
+
 * coefficient and trim bits through 100 ohm
 * the control section writes each waveform before the run
 ven0 drive_en0 0 pwl(0 0 1n 0)
@@ -130,7 +134,7 @@ coutn outn 0 0.5p
 rleakp outp 0 50k
 rleakn outn 0 50k
 
-xdut rf outp outn trk shr xfr rst
+xdut rf outp outn trk shr xfr rst clk
 + en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15 en16 en17 en18 en19 en20 en21 en22 en23 en24 en25 en26 en27 en28 en29 en30
 + dm0 dm1 dm2 dm3 dm4 sign tx trim0 trim1 trim2 trim3 trim4 trim5 vdd 0 sampler
 
@@ -180,16 +184,16 @@ let trim[68] = 0
 let trim[71] = 63
 let trim[72] = 63
 
-* change the coefficient bits 40 ps after xfr rises, for the next share
-* change the trim bits 40 ps after rst rises, after the C_SH switch of the current share has opened
+* change the coefficient bits 900 ps into each cycle, while the drivers hold this share's bits
+* change the trim bits 950 ps into each cycle, after the C_SH switch of this share has opened
 let points = vector(4 * cycles - 2)
 let trim_points = vector(4 * cycles - 2)
 let n = 1
 while n < cycles
-  let points[4*n-2] = (n - 1) * 1n + 640p
-  let points[4*n] = (n - 1) * 1n + 670p
-  let trim_points[4*n-2] = (n - 1) * 1n + 890p
-  let trim_points[4*n] = (n - 1) * 1n + 920p
+  let points[4*n-2] = (n - 1) * 1n + 900p
+  let points[4*n] = (n - 1) * 1n + 930p
+  let trim_points[4*n-2] = (n - 1) * 1n + 950p
+  let trim_points[4*n] = (n - 1) * 1n + 980p
   let n = n + 1
 end
 

@@ -1,16 +1,39 @@
 * Clock generator
 
-.subckt clkgen clk4g ph0 ph1 ph2 ph3 lclk0 lclk1 lclk2 lclk3 vdd vss
+.subckt clkgen clk4g ph0 ph1 ph2 ph3 lclk0 lclk1 lclk2 lclk3 clks vdd vss
 
 * Input buffer
-xmn_in1 buffer1 clk4g vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u $ 12 um of gate: about 20 fF, 1 ps behind 50 ohm
-xmp_in1 buffer1 clk4g vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4 as=2.04p ad=2.04p ps=14.04u pd=14.04u
-xmn_in2 buffer2 buffer1 vss vss sg13_lv_nmos w=8u l=0.13u ng=4 as=2.04p ad=2.04p ps=14.04u pd=14.04u $ fanout 2 per stage keeps 4.5 GHz full swing at slow
-xmp_in2 buffer2 buffer1 vdd vdd sg13_lv_pmos w=16u l=0.13u ng=8 as=3.4p ad=3.4p ps=23.4u pd=23.4u
-xmn_in3 buffer3 buffer2 vss vss sg13_lv_nmos w=16u l=0.13u ng=8 as=3.4p ad=3.4p ps=23.4u pd=23.4u
-xmp_in3 buffer3 buffer2 vdd vdd sg13_lv_pmos w=32u l=0.13u ng=8 as=6.8p ad=6.8p ps=43.4u pd=43.4u
-xmn_in4 clock buffer3 vss vss sg13_lv_nmos w=32u l=0.13u ng=8 as=6.8p ad=6.8p ps=43.4u pd=43.4u $ 44 um of clocked gates, 30 ps edges at slow
-xmp_in4 clock buffer3 vdd vdd sg13_lv_pmos w=64u l=0.13u ng=16 as=12.24p ad=12.24p ps=78.12u pd=78.12u
+xmn_in1 buffer1 clk4g vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ 4.5 um of gate: about 8 fF on clk4g
+xmp_in1 buffer1 clk4g vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 as=1.02p ad=1.02p ps=7.36u pd=7.36u
+xmn_in2 buffer2 buffer1 vss vss sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=1.02p ps=7.36u pd=7.36u
+xmp_in2 buffer2 buffer1 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=3 as=1.36p ad=1.36p ps=9.36u pd=9.36u
+xmn_in3 buffer3 buffer2 vss vss sg13_lv_nmos w=6u l=0.13u ng=3 as=1.36p ad=1.36p ps=9.36u pd=9.36u
+xmp_in3 buffer3 buffer2 vdd vdd sg13_lv_pmos w=12u l=0.13u ng=6 as=2.72p ad=2.72p ps=18.72u pd=18.72u
+xmn_in4 clock buffer3 vss vss sg13_lv_nmos w=12u l=0.13u ng=6 as=2.72p ad=2.72p ps=18.72u pd=18.72u $ fanout 1.5 into 44 um of clocked gates; a smaller stage stops the ring at slow
+xmp_in4 clock buffer3 vdd vdd sg13_lv_pmos w=24u l=0.13u ng=6 as=5.44p ad=5.44p ps=34.72u pd=34.72u
+
+* Sampler clock
+* clks is taken from the ring clock through nine stages, so that it is inverted and as late as the
+* phase edges, which then fall midway between its rising edges at every corner. The last five stages
+* grow by less than two, because at slow a steeper stage loses swing at 4 GHz.
+xmn_cs0 clks_0 clock vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xmp_cs0 clks_0 clock vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 as=1.02p ad=1.02p ps=7.36u pd=7.36u
+xmn_cs1 clks_1 clks_0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmp_cs1 clks_1 clks_0 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmn_cs2 clks_2 clks_1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmp_cs2 clks_2 clks_1 vdd vdd sg13_lv_pmos w=2.55u l=0.13u ng=1 as=0.867p ad=0.867p ps=5.78u pd=5.78u $ 2.55 um: sets the duty of clks near 50% at slow, where the taper magnifies any error
+xmn_cs3 clks_3 clks_2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmp_cs3 clks_3 clks_2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmn_cs4 clks_4 clks_3 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xmp_cs4 clks_4 clks_3 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 as=1.02p ad=1.02p ps=7.36u pd=7.36u
+xmn_cs5 clks_5 clks_4 vss vss sg13_lv_nmos w=2.7u l=0.13u ng=1 as=0.918p ad=0.918p ps=6.08u pd=6.08u
+xmp_cs5 clks_5 clks_4 vdd vdd sg13_lv_pmos w=5.4u l=0.13u ng=3 as=1.224p ad=1.224p ps=8.56u pd=8.56u
+xmn_cs6 clks_6 clks_5 vss vss sg13_lv_nmos w=5u l=0.13u ng=2 as=1.7p ad=1.7p ps=11.36u pd=11.36u
+xmp_cs6 clks_6 clks_5 vdd vdd sg13_lv_pmos w=10u l=0.13u ng=5 as=2.04p ad=2.04p ps=14.04u pd=14.04u
+xmn_cs7 clks_7 clks_6 vss vss sg13_lv_nmos w=9u l=0.13u ng=4 as=2.295p ad=2.295p ps=15.54u pd=15.54u
+xmp_cs7 clks_7 clks_6 vdd vdd sg13_lv_pmos w=18u l=0.13u ng=4 as=4.59p ad=4.59p ps=29.04u pd=29.04u
+xmn_cs8 clks clks_7 vss vss sg13_lv_nmos w=17u l=0.13u ng=4 as=4.335p ad=4.335p ps=27.54u pd=27.54u $ about 190 fF of wire, four local buffers and own junction
+xmp_cs8 clks clks_7 vdd vdd sg13_lv_pmos w=34u l=0.13u ng=8 as=7.225p ad=7.225p ps=45.9u pd=45.9u
 
 * Each ring bit is held twice, true and complement, so that no flop waits on an
 * inverter. The keepers below settle a pair that powers up equal.
@@ -72,104 +95,93 @@ xmp_k1 ring1_bar ring1 vdd vdd sg13_lv_pmos w=0.9u l=0.13u ng=1 as=0.306p ad=0.3
 * Phase 0 decode and driver
 xmn_d0a state0_bar ring1_bar d0_s vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ the rail that starts the phase sits next to the output
 xmn_d0b d0_s ring0_bar vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-xmp_d0a state0_bar ring1_bar vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-xmp_d0b state0_bar ring0_bar vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-xmn_da0 drive0_a state0_bar vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-xmp_da0 drive0_a state0_bar vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xmn_db0 drive0_b drive0_a vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ weak pull-down: 25 ps non-overlap at tt
-xmp_db0 drive0_b drive0_a vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4 as=3.06p ad=3.06p ps=20.04u pd=20.04u
-xmn_dc0 ph0 drive0_b vss vss sg13_lv_nmos w=18u l=0.13u ng=8 as=3.825p ad=3.825p ps=25.9u pd=25.9u $ about 270 fF of samplers and wire, 70 ps edges at tt
-xmp_dc0 ph0 drive0_b vdd vdd sg13_lv_pmos w=44u l=0.13u ng=16 as=8.415p ad=8.415p ps=55.62u pd=55.62u
+xmp_d0a state0_bar ring1_bar vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmp_d0b state0_bar ring0_bar vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmn_da0 drive0_a state0_bar vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmp_da0 drive0_a state0_bar vdd vdd sg13_lv_pmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
+xmn_db0 drive0_b drive0_a vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ weak pull-down: 24 ps non-overlap at tt, 13 ps at fast
+xmp_db0 drive0_b drive0_a vdd vdd sg13_lv_pmos w=7u l=0.13u ng=4 as=1.785p ad=1.785p ps=12.54u pd=12.54u
+xmn_dc0 ph0 drive0_b vss vss sg13_lv_nmos w=9u l=0.13u ng=4 as=2.295p ad=2.295p ps=15.54u pd=15.54u $ about 180 fF of wire and four flop inputs
+xmp_dc0 ph0 drive0_b vdd vdd sg13_lv_pmos w=18u l=0.13u ng=4 as=4.59p ad=4.59p ps=29.04u pd=29.04u
 
 * Phase 1 decode and driver
 xmn_d1a state1_bar ring0 d1_s vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xmn_d1b d1_s ring1_bar vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-xmp_d1a state1_bar ring0 vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-xmp_d1b state1_bar ring1_bar vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-xmn_da1 drive1_a state1_bar vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-xmp_da1 drive1_a state1_bar vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xmn_db1 drive1_b drive1_a vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xmp_db1 drive1_b drive1_a vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4 as=3.06p ad=3.06p ps=20.04u pd=20.04u
-xmn_dc1 ph1 drive1_b vss vss sg13_lv_nmos w=18u l=0.13u ng=8 as=3.825p ad=3.825p ps=25.9u pd=25.9u
-xmp_dc1 ph1 drive1_b vdd vdd sg13_lv_pmos w=44u l=0.13u ng=16 as=8.415p ad=8.415p ps=55.62u pd=55.62u
+xmp_d1a state1_bar ring0 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmp_d1b state1_bar ring1_bar vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmn_da1 drive1_a state1_bar vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmp_da1 drive1_a state1_bar vdd vdd sg13_lv_pmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
+xmn_db1 drive1_b drive1_a vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmp_db1 drive1_b drive1_a vdd vdd sg13_lv_pmos w=7u l=0.13u ng=4 as=1.785p ad=1.785p ps=12.54u pd=12.54u
+xmn_dc1 ph1 drive1_b vss vss sg13_lv_nmos w=9u l=0.13u ng=4 as=2.295p ad=2.295p ps=15.54u pd=15.54u
+xmp_dc1 ph1 drive1_b vdd vdd sg13_lv_pmos w=18u l=0.13u ng=4 as=4.59p ad=4.59p ps=29.04u pd=29.04u
 
 * Phase 2 decode and driver
 xmn_d2a state2_bar ring1 d2_s vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xmn_d2b d2_s ring0 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-xmp_d2a state2_bar ring1 vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-xmp_d2b state2_bar ring0 vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-xmn_da2 drive2_a state2_bar vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-xmp_da2 drive2_a state2_bar vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xmn_db2 drive2_b drive2_a vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xmp_db2 drive2_b drive2_a vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4 as=3.06p ad=3.06p ps=20.04u pd=20.04u
-xmn_dc2 ph2 drive2_b vss vss sg13_lv_nmos w=18u l=0.13u ng=8 as=3.825p ad=3.825p ps=25.9u pd=25.9u
-xmp_dc2 ph2 drive2_b vdd vdd sg13_lv_pmos w=44u l=0.13u ng=16 as=8.415p ad=8.415p ps=55.62u pd=55.62u
+xmp_d2a state2_bar ring1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmp_d2b state2_bar ring0 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmn_da2 drive2_a state2_bar vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmp_da2 drive2_a state2_bar vdd vdd sg13_lv_pmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
+xmn_db2 drive2_b drive2_a vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmp_db2 drive2_b drive2_a vdd vdd sg13_lv_pmos w=7u l=0.13u ng=4 as=1.785p ad=1.785p ps=12.54u pd=12.54u
+xmn_dc2 ph2 drive2_b vss vss sg13_lv_nmos w=9u l=0.13u ng=4 as=2.295p ad=2.295p ps=15.54u pd=15.54u
+xmp_dc2 ph2 drive2_b vdd vdd sg13_lv_pmos w=18u l=0.13u ng=4 as=4.59p ad=4.59p ps=29.04u pd=29.04u
 
 * Phase 3 decode and driver
 xmn_d3a state3_bar ring0_bar d3_s vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xmn_d3b d3_s ring1 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-xmp_d3a state3_bar ring0_bar vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-xmp_d3b state3_bar ring1 vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-xmn_da3 drive3_a state3_bar vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-xmp_da3 drive3_a state3_bar vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xmn_db3 drive3_b drive3_a vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xmp_db3 drive3_b drive3_a vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4 as=3.06p ad=3.06p ps=20.04u pd=20.04u
-xmn_dc3 ph3 drive3_b vss vss sg13_lv_nmos w=18u l=0.13u ng=8 as=3.825p ad=3.825p ps=25.9u pd=25.9u
-xmp_dc3 ph3 drive3_b vdd vdd sg13_lv_pmos w=44u l=0.13u ng=16 as=8.415p ad=8.415p ps=55.62u pd=55.62u
+xmp_d3a state3_bar ring0_bar vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmp_d3b state3_bar ring1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmn_da3 drive3_a state3_bar vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmp_da3 drive3_a state3_bar vdd vdd sg13_lv_pmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
+xmn_db3 drive3_b drive3_a vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmp_db3 drive3_b drive3_a vdd vdd sg13_lv_pmos w=7u l=0.13u ng=4 as=1.785p ad=1.785p ps=12.54u pd=12.54u
+xmn_dc3 ph3 drive3_b vss vss sg13_lv_nmos w=9u l=0.13u ng=4 as=2.295p ad=2.295p ps=15.54u pd=15.54u
+xmp_dc3 ph3 drive3_b vdd vdd sg13_lv_pmos w=18u l=0.13u ng=4 as=4.59p ad=4.59p ps=29.04u pd=29.04u
 
 * Lane clock drivers
-* Six stages from the rail match the phase path, so lclk rises with its phase.
+* Each lane clock copies the phase path at a third of its size, a NAND with one input held
+* high and three inverters, so that lclk rises with its phase at every corner.
 * Lane clock 3
-xmn_la3 lane3_a ring1 vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u $ 0.7 um: about 3 fF on the rail
-xmp_la3 lane3_a ring1 vdd vdd sg13_lv_pmos w=1.4u l=0.13u ng=1 as=0.476p ad=0.476p ps=3.48u pd=3.48u
-xmn_lb3 lane3_b lane3_a vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u
-xmp_lb3 lane3_b lane3_a vdd vdd sg13_lv_pmos w=1.4u l=0.13u ng=1 as=0.476p ad=0.476p ps=3.48u pd=3.48u
-xmn_lc3 lane3_c lane3_b vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u
-xmp_lc3 lane3_c lane3_b vdd vdd sg13_lv_pmos w=1.4u l=0.13u ng=1 as=0.476p ad=0.476p ps=3.48u pd=3.48u
-xmn_ld3 lane3_d lane3_c vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u
-xmp_ld3 lane3_d lane3_c vdd vdd sg13_lv_pmos w=1.4u l=0.13u ng=1 as=0.476p ad=0.476p ps=3.48u pd=3.48u
-xmn_le3 lane3_e lane3_d vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmp_le3 lane3_e lane3_d vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmn_lf3 lclk3 lane3_e vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u $ 50 fF clock tree, 85 ps edges at tt
-xmp_lf3 lclk3 lane3_e vdd vdd sg13_lv_pmos w=5u l=0.13u ng=2 as=1.7p ad=1.7p ps=11.36u pd=11.36u
+xmn_l3n lane3_n ring1 lane3_s vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ 0.5 um: about 2 fF on the rail
+xmn_l3m lane3_s vdd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmp_l3n lane3_n ring1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xmn_la3 lane3_a lane3_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmp_la3 lane3_a lane3_n vdd vdd sg13_lv_pmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u
+xmn_lb3 lane3_b lane3_a vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xmp_lb3 lane3_b lane3_a vdd vdd sg13_lv_pmos w=2.1u l=0.13u ng=1 as=0.714p ad=0.714p ps=4.88u pd=4.88u
+xmn_lc3 lclk3 lane3_b vss vss sg13_lv_nmos w=2.7u l=0.13u ng=1 as=0.918p ad=0.918p ps=6.08u pd=6.08u $ 50 fF clock tree
+xmp_lc3 lclk3 lane3_b vdd vdd sg13_lv_pmos w=5.4u l=0.13u ng=3 as=1.224p ad=1.224p ps=8.56u pd=8.56u
 * Lane clock 0
-xmn_la0 lane0_a ring0_bar vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u
-xmp_la0 lane0_a ring0_bar vdd vdd sg13_lv_pmos w=1.4u l=0.13u ng=1 as=0.476p ad=0.476p ps=3.48u pd=3.48u
-xmn_lb0 lane0_b lane0_a vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u
-xmp_lb0 lane0_b lane0_a vdd vdd sg13_lv_pmos w=1.4u l=0.13u ng=1 as=0.476p ad=0.476p ps=3.48u pd=3.48u
-xmn_lc0 lane0_c lane0_b vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u
-xmp_lc0 lane0_c lane0_b vdd vdd sg13_lv_pmos w=1.4u l=0.13u ng=1 as=0.476p ad=0.476p ps=3.48u pd=3.48u
-xmn_ld0 lane0_d lane0_c vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u
-xmp_ld0 lane0_d lane0_c vdd vdd sg13_lv_pmos w=1.4u l=0.13u ng=1 as=0.476p ad=0.476p ps=3.48u pd=3.48u
-xmn_le0 lane0_e lane0_d vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmp_le0 lane0_e lane0_d vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmn_lf0 lclk0 lane0_e vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
-xmp_lf0 lclk0 lane0_e vdd vdd sg13_lv_pmos w=5u l=0.13u ng=2 as=1.7p ad=1.7p ps=11.36u pd=11.36u
+xmn_l0n lane0_n ring0_bar lane0_s vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmn_l0m lane0_s vdd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmp_l0n lane0_n ring0_bar vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xmn_la0 lane0_a lane0_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmp_la0 lane0_a lane0_n vdd vdd sg13_lv_pmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u
+xmn_lb0 lane0_b lane0_a vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xmp_lb0 lane0_b lane0_a vdd vdd sg13_lv_pmos w=2.1u l=0.13u ng=1 as=0.714p ad=0.714p ps=4.88u pd=4.88u
+xmn_lc0 lclk0 lane0_b vss vss sg13_lv_nmos w=2.7u l=0.13u ng=1 as=0.918p ad=0.918p ps=6.08u pd=6.08u
+xmp_lc0 lclk0 lane0_b vdd vdd sg13_lv_pmos w=5.4u l=0.13u ng=3 as=1.224p ad=1.224p ps=8.56u pd=8.56u
 * Lane clock 1
-xmn_la1 lane1_a ring1_bar vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u
-xmp_la1 lane1_a ring1_bar vdd vdd sg13_lv_pmos w=1.4u l=0.13u ng=1 as=0.476p ad=0.476p ps=3.48u pd=3.48u
-xmn_lb1 lane1_b lane1_a vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u
-xmp_lb1 lane1_b lane1_a vdd vdd sg13_lv_pmos w=1.4u l=0.13u ng=1 as=0.476p ad=0.476p ps=3.48u pd=3.48u
-xmn_lc1 lane1_c lane1_b vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u
-xmp_lc1 lane1_c lane1_b vdd vdd sg13_lv_pmos w=1.4u l=0.13u ng=1 as=0.476p ad=0.476p ps=3.48u pd=3.48u
-xmn_ld1 lane1_d lane1_c vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u
-xmp_ld1 lane1_d lane1_c vdd vdd sg13_lv_pmos w=1.4u l=0.13u ng=1 as=0.476p ad=0.476p ps=3.48u pd=3.48u
-xmn_le1 lane1_e lane1_d vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmp_le1 lane1_e lane1_d vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmn_lf1 lclk1 lane1_e vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
-xmp_lf1 lclk1 lane1_e vdd vdd sg13_lv_pmos w=5u l=0.13u ng=2 as=1.7p ad=1.7p ps=11.36u pd=11.36u
+xmn_l1n lane1_n ring1_bar lane1_s vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmn_l1m lane1_s vdd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmp_l1n lane1_n ring1_bar vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xmn_la1 lane1_a lane1_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmp_la1 lane1_a lane1_n vdd vdd sg13_lv_pmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u
+xmn_lb1 lane1_b lane1_a vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xmp_lb1 lane1_b lane1_a vdd vdd sg13_lv_pmos w=2.1u l=0.13u ng=1 as=0.714p ad=0.714p ps=4.88u pd=4.88u
+xmn_lc1 lclk1 lane1_b vss vss sg13_lv_nmos w=2.7u l=0.13u ng=1 as=0.918p ad=0.918p ps=6.08u pd=6.08u
+xmp_lc1 lclk1 lane1_b vdd vdd sg13_lv_pmos w=5.4u l=0.13u ng=3 as=1.224p ad=1.224p ps=8.56u pd=8.56u
 * Lane clock 2
-xmn_la2 lane2_a ring0 vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u
-xmp_la2 lane2_a ring0 vdd vdd sg13_lv_pmos w=1.4u l=0.13u ng=1 as=0.476p ad=0.476p ps=3.48u pd=3.48u
-xmn_lb2 lane2_b lane2_a vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u
-xmp_lb2 lane2_b lane2_a vdd vdd sg13_lv_pmos w=1.4u l=0.13u ng=1 as=0.476p ad=0.476p ps=3.48u pd=3.48u
-xmn_lc2 lane2_c lane2_b vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u
-xmp_lc2 lane2_c lane2_b vdd vdd sg13_lv_pmos w=1.4u l=0.13u ng=1 as=0.476p ad=0.476p ps=3.48u pd=3.48u
-xmn_ld2 lane2_d lane2_c vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u
-xmp_ld2 lane2_d lane2_c vdd vdd sg13_lv_pmos w=1.4u l=0.13u ng=1 as=0.476p ad=0.476p ps=3.48u pd=3.48u
-xmn_le2 lane2_e lane2_d vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmp_le2 lane2_e lane2_d vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmn_lf2 lclk2 lane2_e vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
-xmp_lf2 lclk2 lane2_e vdd vdd sg13_lv_pmos w=5u l=0.13u ng=2 as=1.7p ad=1.7p ps=11.36u pd=11.36u
+xmn_l2n lane2_n ring0 lane2_s vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmn_l2m lane2_s vdd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmp_l2n lane2_n ring0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xmn_la2 lane2_a lane2_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmp_la2 lane2_a lane2_n vdd vdd sg13_lv_pmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u
+xmn_lb2 lane2_b lane2_a vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xmp_lb2 lane2_b lane2_a vdd vdd sg13_lv_pmos w=2.1u l=0.13u ng=1 as=0.714p ad=0.714p ps=4.88u pd=4.88u
+xmn_lc2 lclk2 lane2_b vss vss sg13_lv_nmos w=2.7u l=0.13u ng=1 as=0.918p ad=0.918p ps=6.08u pd=6.08u
+xmp_lc2 lclk2 lane2_b vdd vdd sg13_lv_pmos w=5.4u l=0.13u ng=3 as=1.224p ad=1.224p ps=8.56u pd=8.56u
 
 .ends clkgen

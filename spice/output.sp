@@ -3,17 +3,17 @@
 .subckt output ap an bp bn join vdd vss
 
 * half A, read at outp and outn
-* 4 x 30 um square: 5.5 pF, half of the 11 pF that sets a 60 MHz IIR corner with C_S = 1.2 pF
-xca0 ap an cap_cmim w=30u l=30u
-xca1 ap an cap_cmim w=30u l=30u
-xca2 ap an cap_cmim w=30u l=30u
-xca3 ap an cap_cmim w=30u l=30u
+* 4 x 26.7 um square: 4.3 pF, half of the 8.6 pF that keeps the IIR corner with C_S = 0.94 pF
+xca0 ap an cap_cmim w=26.7u l=26.7u
+xca1 ap an cap_cmim w=26.7u l=26.7u
+xca2 ap an cap_cmim w=26.7u l=26.7u
+xca3 ap an cap_cmim w=26.7u l=26.7u
 
 * half B, fed by samplers 1 to 3
-xcb0 bp bn cap_cmim w=30u l=30u
-xcb1 bp bn cap_cmim w=30u l=30u
-xcb2 bp bn cap_cmim w=30u l=30u
-xcb3 bp bn cap_cmim w=30u l=30u
+xcb0 bp bn cap_cmim w=26.7u l=26.7u
+xcb1 bp bn cap_cmim w=26.7u l=26.7u
+xcb2 bp bn cap_cmim w=26.7u l=26.7u
+xcb3 bp bn cap_cmim w=26.7u l=26.7u
 
 * join switches
 * 40 um: 16 ohm, 45 ps against the two halves in series, so the halves move as one within a sample
