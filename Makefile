@@ -11,7 +11,7 @@ MIXER := build/mixer
 # Benches under signoff call python3, which must be the one of the environment
 WITH_VENV := PATH=$(abspath $(VENV))/bin:$$PATH
 
-.PHONY: all venv mixer s11 trim clkgen check logic logic-power layout layout-plot signoff timing clean
+.PHONY: all venv mixer s11 trim clkgen check logic logic-power layout layout-plot signoff timing crossings clean
 
 all: check
 
@@ -28,7 +28,7 @@ $(VENV)/installed: requirements.txt
 # signoff sim fails on every row outside its limit, pending or not, and model_cg has no figure
 # until the model exists. The target shows the bench's log as it runs, then the rows, and
 # passes when the bench ended with every figure it measures. make signoff judges the limits.
-mixer: venv
+mixer: venv layout
 	@rm -rf $(MIXER) && mkdir -p $(MIXER) && : > $(MIXER)/bench.log
 	@LIVARIX_LOG=$(abspath $(MIXER))/bench.log $(WITH_VENV) $(SIGNOFF) sim $(CONFIG) mixer --corner tt \
 	    > $(MIXER)/signoff.log 2>&1 & \
@@ -36,7 +36,7 @@ mixer: venv
 	  wait $$!; echo "signoff sim ended with exit code $$?:"; cat $(MIXER)/signoff.log
 	$(PYTHON) bench/mixer.py --check $(MIXER)/bench.log
 
-s11 trim clkgen: venv
+s11 trim clkgen: venv layout
 	$(WITH_VENV) $(SIGNOFF) sim $(CONFIG) $@ --corner tt
 
 # Tests that CI runs
@@ -52,6 +52,11 @@ logic-power: venv
 # CPU seconds per simulated ns of the whole circuit
 timing: venv
 	$(PYTHON) bench/timing.py build/timing
+
+# Block benches at crossed corners, two at a time, into doc/crossings.md
+# Rows outside their limits are listed there, and the target fails only on a run that failed.
+crossings: venv layout
+	SIGNOFF=$(SIGNOFF) $(PYTHON) bench/crossings.py
 
 # Slice array layout from the sizes in spice/slice_array.sp, into build/layout
 layout:

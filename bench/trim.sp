@@ -184,16 +184,17 @@ let trim[68] = 0
 let trim[71] = 63
 let trim[72] = 63
 
-* change the coefficient bits 900 ps into each cycle, while the drivers hold this share's bits
-* change the trim bits 950 ps into each cycle, after the C_SH switch of this share has opened
+* change the coefficient bits at the start of each cycle, while the drivers hold the last share's bits
+* at every corner; change the trim bits 180 ps into the next cycle, after that share's C_SH switch has
+* opened even at slow
 let points = vector(4 * cycles - 2)
 let trim_points = vector(4 * cycles - 2)
 let n = 1
 while n < cycles
-  let points[4*n-2] = (n - 1) * 1n + 900p
-  let points[4*n] = (n - 1) * 1n + 930p
-  let trim_points[4*n-2] = (n - 1) * 1n + 950p
-  let trim_points[4*n] = (n - 1) * 1n + 980p
+  let points[4*n-2] = (n - 1) * 1n + 1000p
+  let points[4*n] = (n - 1) * 1n + 1030p
+  let trim_points[4*n-2] = (n - 1) * 1n + 1180p
+  let trim_points[4*n] = (n - 1) * 1n + 1210p
   let n = n + 1
 end
 
@@ -234,7 +235,7 @@ save v(xdut.s) v(xdut.b) v(xdut.xswitches.share)
 tran 20p 74n
 
 * sample V(s) - V(b) as the C_SH switch starts to open
-* the phase buffers delay share by up to a phase at slow, so the time is taken from the switch gate
+* share ends 700 to 1120 ps into its cycle from fast to slow, so the time is taken from the switch gate
 shell rm -f trim_weights.txt
 let vsb = v(xdut.s) - v(xdut.b)
 let vs = v(xdut.s)
@@ -244,7 +245,7 @@ let n = 0
 while n < cycles
   if measured[n] = 1
     let start = n * 1n + 550p
-    let stop = n * 1n + 1050p
+    let stop = n * 1n + 1250p
     let closing = 0
     meas tran closing when v(xdut.xswitches.share)=$&level fall=1 from=$&start to=$&stop > /dev/null
     if closing = 0

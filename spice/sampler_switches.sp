@@ -337,8 +337,9 @@ xgn2d4 joind4 hold_n vss vss sg13_lv_nmos w=4.8u l=0.13u as=1.632p ad=1.632p ps=
 
 * share injection balance
 * the share switches pull channel charge from s as they close, and this device pulls charge from b
-* on the same edge; it cut the offset in V(s) - V(b) from 15 to 6.4 slice weights at tt
-xbalance b hold b vss sg13_lv_nmos w=62u l=0.13u ng=31 as=12.08p ad=12.08p ps=76.08u pd=76.08u
+* on the same edge. 121 um leaves -0.1 to +0.3 slice weights of offset in V(s) - V(b) over the corners
+* (62 um left 8.3 at tt); the best size moves by about 5 um from slow to fast.
+xbalance b hold b vss sg13_lv_nmos w=121u l=0.13u ng=61 as=23.29p ad=23.29p ps=146.5u pd=146.5u
 
 * sharing capacitor switches
 xshs sh share s vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=3.4p ps=21.36u pd=21.36u
@@ -401,7 +402,7 @@ xxbp b cross outp vss sg13_lv_nmos w=64u l=0.13u ng=4 as=16.32p ad=16.32p ps=98.
 
 * wire estimates
 cw_rf rf vss 25f
+* s bus; b's wiring is the slice array's own and comes with its extracted netlist
 cw_s s vss 20f
-cw_b b vss 20f
 
 .ends sampler_switches
