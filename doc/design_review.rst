@@ -120,3 +120,89 @@ it. A test named as pending is listed in ``signoff/pending`` until its part is b
      - To be built with calibration: a wait after reset release and after each cal_tone change, and the
        maximum source response time in the port table.
      - Pending with calibration.
+
+Second review
+-------------
+
+After the first circuit's CI figures, whole-circuit runs with the gates of all four samplers saved, a
+newcomer's run of the README's commands and an independent noise derivation were read against the plan.
+The rows below hold what that reading found, the fix, and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - At slow the four-stage phase chains shrink the windows until sampler 1's track gate stays below
+       0.45 V, and the four sampling edges fall 219 to 277 ps apart.
+     - serious
+     - Each sampler retimes the phases on clks with clocked pulse stages and latches, and every window runs
+       from one clock edge to the next through gates of equal depth (``doc/notes/sampler-window-timing.md``).
+     - ``sampler_timing`` bench at every corner: ``smp_window``, ``smp_share_join``, ``smp_sample_lead``,
+       ``smp_edges``.
+   * - C2
+     - At fast the transfer gate is still at 0.27 V when reset reaches 0.68 V, shorting the output.
+     - serious
+     - The reset start waits a slow inverter and the transfer drivers turn off with wide pull-downs.
+     - ``smp_transfer_reset`` (transfer below 20% before reset above 20%) at every corner.
+   * - C3
+     - The S11 tones stopped at 1.875 GHz and the window opened before the lanes ran; 1.65 pF at fast gives
+       -7.71 dB.
+     - serious
+     - Tones from 62.5 MHz to 1.906 GHz after 9 ns, and C_S cut from 1.21 to 0.94 pF with the slice switches
+       scaled (third attempt, ``doc/notes/s11-rf-capacitance.md``).
+     - ``s11`` bench at every corner; pending at fast with its figure.
+   * - C4
+     - The noise figure is about 16 dB with these blocks once S11 is met, 2 dB above the limit.
+     - serious
+     - None within the specified blocks; the model is to compute it from .noise and record three attempts.
+     - Pending with the model (``nf``).
+   * - C5
+     - The gain budget adds to -7.3 dB against -7.9 dB measured, so a model built on it misses the 0.5 dB
+       agreement row.
+     - serious
+     - The model must name the missing part with a bench figure.
+     - Pending with the model (``model_cg``).
+   * - C6
+     - ``make check`` failed on a fresh machine without pytest, and ``make mixer`` printed nothing for 26
+       minutes and ended in an error.
+     - minor
+     - The Makefile builds its own venv from ``requirements.txt``; the mixer bench reports simulated time as it
+       runs and ``make mixer`` ends cleanly when its runs worked.
+     - ``.ci/run`` in a fresh clone with an empty HOME.
+   * - C7
+     - A ``fourier`` that ignores its window start, a table reader that reads a missing column as zeros, and a
+       lane slip of one cycle all passed the tests.
+     - minor
+     - Tests with late windows, reader tests, garbled-code tests, the capture window enforced and unknowns
+       watched from the first reset.
+     - ``make check``.
+   * - C8
+     - A sampling edge taken from clk4g through a short path drifts against phase-edge windows by 170 ps from
+       fast to slow.
+     - serious
+     - Every window, the sampling edge included, comes from the same local clock through the same depth, and
+       clks follows the phases' depth in the clock generator.
+     - ``smp_edges`` and ``smp_sample_lead``; ``clk_phase_after_clks_min`` and ``_max`` in the clkgen bench.
+   * - C10
+     - With the halves joined one trim code is 160 µV at the comparator, so σ = 2.5 mV is 15 codes.
+     - serious
+     - A static preamplifier before the latch with 26 µm² inputs (``doc/notes/comparator-length-mismatch.md``).
+     - ``cmp_offset`` (σ over 40 seeds at tt and slow) and ``cmp_decide``.
+   * - C11
+     - A lowered real part does not let 1.6 pF reach -8 dB at 1.9 GHz.
+     - minor
+     - The pin capacitance is cut instead, with R_T kept at 66 Ω.
+     - ``s11`` bench.
+   * - C13
+     - The share switches leave a constant offset in V(s) - V(b) that the sign swap turns into a fixed tone on
+       the IF bin (-15 dBc at LO 59 for 25 mV on the pin), which the gain then reads as signal.
+     - serious
+     - Gain from two runs with the RF phase inverted, the fixed tone printed on its own, and a 121 µm balance
+       device on b sized against the offset (``doc/notes/share-injection-offset.md``).
+     - ``fixed_tone_59`` in the mixer bench at every corner, and +0 against -0 in the trim bench.

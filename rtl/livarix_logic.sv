@@ -26,10 +26,20 @@ module livarix_logic (
   logic       released;
   logic [3:0] start;
   logic [3:0] start_in;
+  logic [3:0] start_clk;
+
+  // Stop the start flops of a lane once it runs
+  for (genvar k = 0; k < 4; k++) begin : gate
+    livarix_clock_gate start_gate (
+      .clk   (lclk[k]),
+      .enable(!tx[k]),
+      .gated (start_clk[k])
+    );
+  end
 
   // Synchronise the release to lane 0
   livarix_sync release_sync (
-    .clk     (lclk[0]),
+    .clk     (start_clk[0]),
     .rst_n   (rst_n),
     .released(released)
   );
@@ -44,15 +54,16 @@ module livarix_logic (
       .LANE(k),
       .HOLD(k == 0 ? 2 : k - 1)
     ) sequencer (
-      .clk     (lclk[k]),
-      .rst_n   (rst_n),
-      .start_in(start_in[k]),
-      .coef    (coef),
-      .start   (start[k]),
-      .en      (en[31 * k +: 31]),
-      .dm      (dm[5 * k +: 5]),
-      .sign    (sign[k]),
-      .tx      (tx[k])
+      .clk      (lclk[k]),
+      .start_clk(start_clk[k]),
+      .rst_n    (rst_n),
+      .start_in (start_in[k]),
+      .coef     (coef),
+      .start    (start[k]),
+      .en       (en[31 * k +: 31]),
+      .dm       (dm[5 * k +: 5]),
+      .sign     (sign[k]),
+      .tx       (tx[k])
     );
   end
 

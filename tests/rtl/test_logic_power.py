@@ -93,6 +93,23 @@ def test_static_table_draws_less_than_the_sine(tmp_path, capsys):
     assert powers["lut_lo7.hex"] > powers["lut_plus31.hex"] + 2.0
 
 
+def test_gated_clocks_come_from_kit_gates(tmp_path):
+    # Every flop must be clocked by a lane clock or by a kit clock gate on a lane clock, and the
+    # netlist must hold no latch or logic gate in a clock path.
+    assert logic_power.main([str(CASES / "lut_lo7.hex"), str(tmp_path / "gates")]) == 0
+    netlist = (tmp_path / "gates" / "logic_netlist.v").read_text()
+    cells = []
+    for kind, body in re.findall(r"^\s*(sg13g2_\w+)\s+\S+\s*\((.*?)\);", netlist, re.MULTILINE | re.DOTALL):
+        cells.append((kind, {pin: net.strip() for pin, net in re.findall(r"\.(\w+)\(([^()]*)\)", body)}))
+    lane_clocks = {f"lclk[{lane}]" for lane in range(4)}
+    gates = [pins for kind, pins in cells if kind == "sg13g2_lgcp_1"]
+    flops = [pins for kind, pins in cells if kind.startswith(("sg13g2_df", "sg13g2_sdf"))]
+    assert gates and flops
+    assert all(pins["CLK"] in lane_clocks for pins in gates)
+    assert all(pins["CLK"] in lane_clocks | {gate["GCLK"] for gate in gates} for pins in flops)
+    assert not [kind for kind, _ in cells if kind.startswith(("sg13g2_dl", "sg13g2_slgcp"))]
+
+
 def test_missing_or_short_lut_fails(tmp_path):
     assert logic_power.main([str(tmp_path / "absent.hex"), str(tmp_path / "absent")]) == 1
     short = tmp_path / "short.hex"

@@ -2,6 +2,8 @@
 
 The logic (`livarix_logic`) runs one lane per sampler. Lane k is clocked only by lclk[k], which rises with ph[k+3] at the start of the reset of sampler k. At that edge the lane registers the sign and magnitude of its next sample, and en, dm, sign and tx are decoded from that register, so the bits settle well before the share edge that captures them 500 ps later and stay 500 ps past the last one. The share latches of the sampler close up to 390 ps after their share pin at the slow corner, so the lanes launch at the start of reset rather than of transfer, where the launch would come before that closing. Lane k weights samples 4i + k with entry (4i + k) mod 128. The thermometer is decoded after the register rather than in launch flops of its own, which saves 144 flip-flops clocked at 1 GHz.
 
+The lane's index counts its 32 entries in Gray code, and each entry is stored under the code that the index holds when the entry is due. One select bit therefore moves per cycle. Bits 4 to 1 pick one of 16 pairs of entries, and bit 0, which moves every other cycle, picks within the pair at the last level.
+
 Release of rst_n is synchronised once in the lclk0 domain. A start flag then passes from lane 0 to lanes 3, 2 and 1, with 750 ps for each hop, and each lane waits a fixed number of cycles (2, 0, 1 and 2 for lanes 0 to 3) so that the lanes launch their first entries in the order 0, 1, 2, 3. The captured sequence is therefore entry 0, 1, 2 and so on without a gap, whichever quarter of the cycle rst_n is released in. Sampler 0 captures entry 0 between 5.5 and 6.5 ns after the release.
 
 A lane that is not running holds en = 0, dm = 11111, sign = 0 and tx = 0, which is a +0 coefficient with the transfer disabled. rst_n resets every flip-flop asynchronously. Until calibration is added, the outputs below are fixed.
@@ -14,6 +16,17 @@ A lane that is not running holds en = 0, dm = 11111, sign = 0 and tx = 0, which 
 | trim_out | trim |
 
 The join output is named `join_closed` because `join` is a SystemVerilog keyword.
+
+## Clock gating
+
+Each lane has two clock gates, both the kit's integrated gate `sg13g2_lgcp_1`, which passes a clock edge only if its enable was high while the clock was low.
+
+| Gate | Clocks | Enable |
+|---|---|---|
+| start gate (`livarix_logic`) | the start flops, tx and, in lane 0, the release synchroniser | tx = 0 |
+| upper gate (`livarix_lane`) | bits 4 to 2 of the index | parity of the index odd and bit 0 clear, one cycle in four |
+
+Once a lane runs, its start flops and tx hold their values until the next reset, so the start gate stops their clock, and reset opens it again. `livarix_clock_gate` instantiates the kit cell when `SYNTHESIS` is defined, as Yosys defines it, and models it with a latch and an AND for Icarus. Do not let synthesis build the gate from a latch and an AND of its own, because their skew would then depend on placement. The index and the start flag cross between the gated and the ungated flops of a lane, so clock-tree synthesis must balance the gated clocks with the lane clock.
 
 ## Co-simulation in ngspice
 
@@ -56,4 +69,4 @@ The node lists follow the port order below, and each port is listed from its hig
 
 `python3 tests/rtl/run_logic.py --build build/logic` runs the lane testbench (four LUTs in `tests/cases`, rst_n released at 12 points spread over the four quarters of the cycle) and the reset testbench, and prints `failures` and `reset_unknowns`. `tests/cases/make_luts.py` writes the LUT files.
 
-`python3 bench/logic_power.py tests/cases/lut_lo7.hex build/logic_power` synthesises the logic to the typical SG13G2 cells, runs the lane testbench on the netlist to record four LUT periods of activity, and prints `logic_power_mw` from OpenSTA at 1.2 V with 20 fF on every output. The estimate has ideal clocks, so the clock tree and wires are not included.
+`python3 bench/logic_power.py tests/cases/lut_lo7.hex build/logic_power` synthesises the logic to the typical SG13G2 cells, runs the lane testbench on the netlist to record four LUT periods of activity, and prints `logic_power_mw` from OpenSTA at 1.2 V with 20 fF on every output. The estimate has ideal clocks, so the clock tree and wires are not included. The Python tests also check in that netlist that every flip-flop is clocked by a lane clock or by a kit clock gate on one, and that no latch cell is left.

@@ -10,3 +10,16 @@ cells, and the entry select and thermometer decode 4.2 mW.
 
 Fix: not yet. The power row stays pending with this figure. Candidates are smaller buffers where the slow
 corner leaves margin, a lighter hold distribution, and fewer flip-flops per lane.
+
+After the timing rework the whole circuit at tt (`signoff sim signoff/livarix.toml mixer --corner tt`, before
+the capacitor scaling) drew 42.6 mW: 6.85 mW in the clock generator, 26.30 mW in the samplers, output and
+comparator, and 9.46 mW in the logic. Each sampler now retimes its four phases on the 4 GHz clks, so its
+local clock buffer and four pulse stages switch at 4 GHz (about 1.8 mW a sampler), and its drivers are sized
+at fanouts of 2.5 to 3 so that every window holds at slow. The 121 um balance device on hold adds about
+0.4 mW a sampler. The row stays pending. The candidates now are one retiming chain shared by the four
+samplers with matched distribution, drivers sized for the slow corner's margin rather than a fixed fanout,
+and fewer toggling flip-flops in the lanes.
+
+The lanes were then taken from 9.46 to 6.11 mW at LO 7 (`make logic-power`) with Gray-coded indices, kit
+clock gates on the flip-flops that hold while a lane runs, and a lighter entry select
+(`doc/notes/logic-index-and-gating.md`). With the transistors unchanged that brings the whole IP near 39 mW.

@@ -15,7 +15,15 @@ Attempts, each run with the s11 bench at the three corners (tt, slow, fast):
    tt fell from 1.64 to 1.52 pF. At fast it is 1.65 pF (its capacitor corner and faster switches), with a
    conductance of 1.20 times 20 mS.
 
-With the lane clocks moved to the start of reset as well, the CI run gave -8.25, -12.00 and -7.71 dB. The
-row stays pending with these figures. Fast needs about 0.2 pF less, which only C_S can
-give: about 15% less C_S costs 0.15 dB of gain and raises the noise figure, and the trim LSB must shrink with
-it to keep the trim step inside its row at fast.
+With the lane clocks moved to the start of reset as well, the CI run gave -8.25, -12.00 and -7.71 dB.
+
+3. The unit capacitor cut from 39.1 to 30.5 fF (C_S from 1.21 to 0.94 pF), with C_SH, the IIR capacitors
+   and the slice switches scaled with it, and the bench's tones moved to 62.5 MHz to 1.906 GHz after the
+   lanes start. `signoff sim signoff/livarix.toml s11 --corner fast` on the schematic array gave -7.996 dB
+   at 1.906 GHz, against -8 dB. The drawn array then adds about 2.4 fF to every slice top, about 75 fF at
+   the pin while a sampler tracks.
+
+A smaller C_S would meet the row, but the trim LSB is already the kit's smallest MIM (1.14 um wide, 1.3 um2
+of area, 2.14 fF), and the drawn wiring raises the mean trim step by about 20%. Another 10% off C_S puts the
+trim step above 0.25% at fast. The row stays pending after three attempts, with the figures of the
+whole CI run in the README.

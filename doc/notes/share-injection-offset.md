@@ -9,5 +9,21 @@ on s and not on b. The count of switches that close is the same for every code, 
 on the magnitude, and the unsigned weights stay within 0.11 LSB of a straight line (0.22 at slow).
 
 Fix so far: a 77.5 um balance device on b cut the offset from 15 to 6.4 slice weights. In the mixer the term
-follows the sign sequence, so it appears near fLO and its odd harmonics rather than at the IF. A full fix
-(switches on b that mirror the share switches, or a symmetric share of s and b) is still open.
+follows the sign sequence, and for odd LO settings part of it falls on the IF bin: the whole circuit at tt
+read a fixed tone of -12.9 dBc at LO 59 with 25 mV on the pin (RF phase inverted, half the sum of the two
+outputs), and -40.1 dBc at LO 7.
+
+Attempts after the timing rework, each with a short copy of the trim deck holding codes +0 and +31 on the
+schematic array (V(s) - V(b) as the C_SH switch opens, over one slice step):
+
+1. Balance 62 um (the share switches' own width after the capacitor scaling): +8.3 slice weights at tt.
+2. Balance 124 um: -0.15 at tt, -0.31 at fast, -0.79 at slow. The device also adds gate capacitance on
+   b while it is on, which costs 3.7% of the sampler's gain (0.33 dB).
+3. Balance 121 um, the middle of the corners' best sizes, which move by about 5 um from slow to fast. The
+   trim bench on the drawn array read -0.83 slice weights at slow.
+
+The charge the balance device draws tracks the share switches' own at every corner, but the bottom and s
+ground switches' charge at the sampling edge does not, so one fixed size cannot hold the offset under
+0.3 slice weight at slow and fast together. The fixed tone row stays pending where it misses, with the
+figures of the whole CI run in the README. A switch on b that mirrors each share switch on its own join
+line, or a share that moves s and b symmetrically, would remove the cause rather than balance it.
