@@ -56,7 +56,7 @@ BENCHES = {
     "sampler_timing": (5, ["window_min_ps", "share_join_ps", "sample_lead_ps", "transfer_reset_gap_ps",
                            "edge_spacing_err_ps", "track_join_gap_ps", "reset_track_gap_ps",
                            "share_transfer_gap_ps"]),
-    "clkgen": (3, ["track_ps", "nonoverlap_ps", "f_max_ghz", "lclk_skew_ps", "phase_after_clks_min_ps",
+    "clkgen": (1, ["track_ps", "nonoverlap_ps", "f_max_ghz", "lclk_skew_ps", "phase_after_clks_min_ps",
                    "phase_after_clks_max_ps", "clks_duty_pct", "clks_swing_pct", "ph0_rise_after_clk_ps",
                    "ph0_fall_after_clk_ps", "idd_ma"]),
     "clkgen_start": (2, ["start_cycles_max"]),
@@ -399,7 +399,7 @@ def ordered(result):
 def number(values):
     if not values:
         return "not printed"
-    return ", ".join(f"{value:.4g}" for value in values)
+    return ", ".join(f"{value:.5g}" for value in values)
 
 
 # Document
@@ -407,13 +407,14 @@ def number(values):
 def revision():
     def git(*words):
         done = subprocess.run(["git", *words], cwd=ROOT, capture_output=True, text=True)
-        return done.stdout.strip() if done.returncode == 0 else ""
-    commit = git("rev-parse", "--short", "HEAD") or "an unknown commit"
-    changed = git("status", "--porcelain", "--", "spice", "bench", "signoff")
-    return f"commit {commit}" + (" with uncommitted changes in spice/, bench/ or signoff/" if changed else "")
+        return done.stdout if done.returncode == 0 else ""
+    commit = git("rev-parse", "--short", "HEAD").strip() or "an unknown commit"
+    changed = [line[3:] for line in git("status", "--porcelain", "--", "spice", "bench", "signoff", "livarix",
+                                        "layout").splitlines()]
+    return f"commit {commit}" + (f" with uncommitted changes to {', '.join(changed)}" if changed else "")
 
 
-def write_document(config, results, minutes, command, schematic):
+def write_document(config, results, minutes, command, schematic, source):
     drawn = [cell["name"] for cell in config.get("cell", []) if cell.get("layout")]
     if schematic or not drawn:
         netlists = "every cell is its schematic"
@@ -434,7 +435,7 @@ def write_document(config, results, minutes, command, schematic):
         f"cells that `signoff sim` wrote for that bench. In every run {netlists}.",
         "Each run is one nominal run without mismatch.",
         "",
-        f"The {len(results)} runs, at most {PROCESSES} at a time, took {minutes:.1f} minutes on {revision()}.",
+        f"The {len(results)} runs, at most {PROCESSES} at a time, took {minutes:.1f} minutes, and started from {source}.",
         "Each figure is judged against every row of `signoff/livarix.toml` and its included limits that",
         "names it, and a missed row is marked in its cell. The comparator's offset row is a sigma over",
         "mismatch samples, so it is not judged here, and `offset_mv` is the offset without mismatch. The runs",
@@ -510,6 +511,7 @@ def main():
     expected = sum(BENCHES[job.bench][0] for job in jobs) / PROCESSES
     say(f"running {len(jobs)} bench runs, at most {PROCESSES} at a time, about {expected:.0f} minutes, in {FOLDER}")
     runner = Runner(config, Cells(jobs), arguments.schematic)
+    source = revision()
     start = time.monotonic()
     pool = ThreadPoolExecutor(max_workers=PROCESSES)
     try:
@@ -530,7 +532,7 @@ def main():
     python = Path(sys.executable)
     command = f"{python.relative_to(ROOT) if python.is_relative_to(ROOT) else python} bench/crossings.py" \
         + (" --schematic" if arguments.schematic else "")
-    misses, failures = write_document(config, results, minutes, command, arguments.schematic)
+    misses, failures = write_document(config, results, minutes, command, arguments.schematic, source)
     say(f"all runs ended in {minutes:.1f} minutes with {len(misses)} misses and {len(failures)} failed runs, "
         f"written to {DOCUMENT}")
     for miss in misses:

@@ -83,13 +83,14 @@ xdummy4_15 d4 b cap_cmim w=4.45u l=4.45u
 xcsh sh b cap_cmim w=3.17u l=3.17u
 
 * binary trim
-* sides solved with the perimeter term so that each bit is 2^j times 2.14 fF; the LSB is the
-* kit's smallest MIM (1.3 um2), and drawn wiring adds about 6% to the mean step
+* sides solved with the perimeter term so that bits 1 to 5 are 2^j times 1.65 fF. The LSB is the kit's
+* smallest MIM (1.3 um2, 2.14 fF), 0.3 of a step large, and drawn wiring adds about 6% to the mean step,
+* which leaves the step inside its row at fast.
 xtrim0 tr0 b cap_cmim w=1.145u l=1.145u
-xtrim1 tr1 b cap_cmim w=1.64u l=1.64u
-xtrim2 tr2 b cap_cmim w=2.335u l=2.335u
-xtrim3 tr3 b cap_cmim w=3.325u l=3.325u
-xtrim4 tr4 b cap_cmim w=4.725u l=4.725u
-xtrim5 tr5 b cap_cmim w=6.705u l=6.705u
+xtrim1 tr1 b cap_cmim w=1.43u l=1.43u
+xtrim2 tr2 b cap_cmim w=2.045u l=2.045u
+xtrim3 tr3 b cap_cmim w=2.915u l=2.915u
+xtrim4 tr4 b cap_cmim w=4.145u l=4.145u
+xtrim5 tr5 b cap_cmim w=5.88u l=5.88u
 
 .ends slice_array

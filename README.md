@@ -12,7 +12,7 @@ set by pins rather than a clock, and the IF output is the low-pass filtered prod
                  ├── sampler 1 ──┤
                  ├── sampler 2 ──┤ half B
                  └── sampler 3 ──┘    │
- clk4g ── clkgen ── ph0..ph3 ── samplers        comparator ── logic
+ clk4g ── clkgen ── ph0..ph3, clks ── samplers   comparator ── logic
              └──── lclk0..lclk3 ── logic lanes ── en, dm, sign, tx ── samplers
 ```
 
@@ -20,43 +20,59 @@ Each sampler tracks in ph[k], shares its sampled charge onto its charge-sharing 
 ph[k+1], transfers it to the output through a sign swap in ph[k+2], and resets in ph[k+3]. Its gain is
 C_S / (C_S + C_SH + C_P), and a 6-bit binary trim on C_SH equalises the four samplers.
 
+The clock generator sends each sampler the four phases and a 4 GHz clock, clks, whose edges it places midway
+between the phase edges at every corner. Each sampler retimes the phases on its own copy of clks with
+clocked pulse stages that set and reset static latches, and every switch window runs from one clock edge to
+the next through drivers of equal depth. The sampling instant, the fall of the bottom switch, is therefore a
+clks edge in all four samplers, and no window is carried as a pulse through a chain.
+
 ## Results
 
-Every figure comes from the transistor-level schematic with junction areas and estimated wire loads, and
-names the run that made it. No block is drawn yet, so no figure is extracted. The corners are tt (1.2 V,
-27 °C), slow (ss, 1.08 V, -40 °C) and fast (ff, 1.32 V, 85 °C).
-
-Every figure below comes from one whole run of `.ci/run` in a fresh clone of this repository, which ends
-with `signoff run signoff/livarix.toml` (mixer, s11, trim and clkgen at each corner, and the logic bench in
-Icarus). Its verdict was SIGNOFF OPEN, with every miss on the pending list. A row marked pending is listed
-with its reason in `signoff/pending`.
+Figures come from one whole run of `.ci/run` in a fresh clone of commit 16285b8 on a machine shared with
+other simulations (the CI run), unless a row says otherwise. Whole-circuit and sampler figures use the
+extracted slice array with the other blocks as schematics with junction areas and estimated wire loads. The
+corners are tt (1.2 V, 27 °C), slow (ss, 1.08 V, -40 °C) and fast (ff, 1.32 V, 85 °C). Rows marked pending
+are listed with their reasons in `signoff/pending`, which CI prints.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
-| Conversion gain, LO 7 (cg_7_db) | -12 to -7 dB | -7.89 | -13.60 | -7.95 | met at tt (cg_typ); pending at slow (cg) |
-| Gain at LO 59 | | -9.26 | -13.93 | -10.26 | |
-| Flatness, LO 59 less LO 7 (cg_flat_db) | ±1.5 dB | -1.37 | -0.33 | -2.30 | pending at fast |
-| Power (power_mw) | ≤ 30 mW at tt | 35.02 | 28.03 | 42.35 | pending |
-| of which transistors, logic | | 25.56, 9.46 | 18.57, 9.46 | 32.89, 9.46 | |
-| S11, 0.16 to 1.875 GHz (s11_max_db) | ≤ -8 dB | -8.25 | -12.00 | -7.71 | pending at fast |
-| Trim step (step_pct) | 0.15 to 0.25 % | 0.226 | 0.182 | 0.245 | met |
-| Weight error, codes -31 to +31 with ±0 (weight_err_lsb) | reported | 4.47 | 4.31 | 5.14 | see below |
+| Conversion gain, LO 7 (cg_7_db) | -12 to -7 dB | -7.97 | -9.86 | -8.19 | met |
+| Gain at LO 59 | | -8.58 | -11.01 | -8.75 | |
+| Flatness, LO 59 less LO 7 (cg_flat_db) | ±1.5 dB | -0.61 | -1.15 | -0.56 | met |
+| Fixed tone on the IF, LO 59, 25 mV on the pin (fixed_tone_59_dbc) | ≤ -40 dBc | -25.8 | -5.4 | -24.6 | pending |
+| Fixed tone on the IF, LO 7 | | -51.3 | -14.3 | -68.5 | |
+| Power (power_mw) | ≤ 30 mW at tt | 39.11 | 28.72 | 48.63 | pending |
+| of which clkgen, samplers with output and comparator, logic | | 6.92, 26.08, 6.11 | 4.98, 17.62, 6.11 | | |
+| S11, 0.0625 to 1.906 GHz (s11_max_db) | ≤ -8 dB | -7.71 | -8.96 | -7.87 | pending |
+| Trim step (step_pct), own runs of `signoff sim ... trim` on the committed array | 0.15 to 0.25 % | 0.2175 | 0.1888 | 0.2494 | met |
+| Shortest switch window, any sampler (window_min_ps) | ≥ 180 ps | 214.1 | 183.0 | 219.2 | met |
+| Slice share switches with the C_SH switch (share_join_ps) | ≥ 150 ps | 207.8 | 184.4 | 218.2 | met |
+| Bottom switch ahead of the rf switches (sample_lead_ps) | ≥ 15 ps | 23.3 | 40.4 | 16.7 | met |
+| Transfer below 20% before reset above 20% (transfer_reset_gap_ps) | ≥ 0 ps | 20.0 | 44.2 | 13.0 | met |
+| Sampling edges off 250 ps (edge_spacing_err_ps) | ≤ 3 ps | 0.01 | 1.44 | 0.04 | met |
 | Divider f_max (f_max_ghz) | ≥ 5 GHz | 6 | 4 | 7 | pending at slow |
-| Track window (track_ps) | 150 to 240 ps | 219.5 | 177.4 | 232.4 | met |
-| Phase non-overlap (nonoverlap_ps) | ≥ 10 ps | 25.0 | 40.6 | 13.8 | met |
-| Lane clock offset (lclk_skew_ps) | ≤ 40 ps | 1.9 | 12.5 | 2.8 | met |
+| Track window at the clkgen pins (track_ps) | 150 to 240 ps | 221.7 | 191.3 | 234.8 | met |
+| Phase non-overlap (nonoverlap_ps) | ≥ 10 ps | 23.2 | 31.3 | 12.8 | met |
+| Phase edges after clks | 70 to 180 ps | 107 to 136 | 104 to 163 | 118 to 133 | met |
+| Divider start from any ring state (start_cycles_max) | ≤ 12 cycles | 3 | 8 | 3 | met |
+| Comparator offset σ over 40 seeds (offset_mv) | ≤ 1.3 mV | 1.11 | 1.01 | | met |
+| Comparator decides ±1 mV in both orders (decide_ok) | 1 | 1 | 1 | 1 | met |
+| Slice array: DRC errors, LVS | 0, match | 0, match | | | met (`signoff/slice_array.toml`) |
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | met (Icarus) |
 
-The power figure adds the transistors' supply power over the measured LUT period to the logic's power from
-OpenSTA on the Yosys netlist (typical Liberty, 1.2 V) at the activity of the LO 7 sequence. The logic figure
-is the same at every corner. The weight error is dominated by a constant 5.8 slice weights of charge that the
-share switches inject into V(s) - V(b), which the sign swap turns into a step between +0 and -0. In the same
-run's trim bench at tt, V(s) - V(b) against the magnitude alone lies within 0.074 LSB of a straight line
-(`doc/notes/share-injection-offset.md`).
+The power figure adds the transistors' supply power over the measured LUT period (clkgen on its own supply
+pin) to the logic's power from OpenSTA on the Yosys netlist at the activity of the LO 7 sequence, which is
+the same at every corner. Conversion gain is half the difference of two runs with the RF phase inverted over
+the pin's component at the RF tone, and the fixed tone is half their sum on the IF bin. The CI run drew the
+trim bits at 2.14 fF a code; the committed array has 1.65 fF a code above the LSB, which moves the sampler
+gain by about +0.1 dB through the capacitance ratio and was run only in the trim bench.
 
-Rows of the specification that wait for the numpy model (quantization spur, noise figure, interleaving
-spurs and their yield, model agreement), the stock OpenROAD flow of the logic, and the layout of the slice
-array are not built yet. They are listed with their reasons in `signoff/pending`, which CI prints.
+The rows of the specification that wait for the numpy model (quantization spur, noise figure, interleaving
+spurs and their yield, model agreement), the calibration search, and the stock OpenROAD flow of the logic are
+not built yet. The block benches at the crossed corners of the supply and temperature ranges, with the
+passives crossed against the MOS corner, are recorded in `doc/crossings.md` (`make crossings`). They miss the
+shortest window and the sampling-edge spacing at (ss, 1.08 V, 85 °C), the divider speed at the ss crossings,
+and the trim step at the ff crossings on the earlier trim bits; these stand in `signoff/pending`.
 
 ## Using it
 
@@ -73,6 +89,7 @@ array are not built yet. They are listed with their reasons in `signoff/pending`
 | trim_out[23:0] | out | trims in use |
 | cal_done, cal_fail | out | calibration finished, a search ended at a range limit (held low) |
 | vdd, vss | supply | 1.08 to 1.32 V |
+| vdd_clk | supply | clock generator supply, 1.08 to 1.32 V, tied to vdd on the chip's side; a pin of its own so that the clock power can be told apart |
 
 After rst_n is released, sampler 0 captures entry 0 between 5.5 and 6.5 ns later, and the samples take
 entries 0, 1, 2 and so on in time order whichever quarter of the 1 ns cycle the release falls in. The
@@ -84,33 +101,36 @@ measurement code in `livarix/`, tests in `tests/`.
 
 ## Commands
 
-You need ngspice 45 with its Icarus interface for d_cosim, Icarus Verilog, Yosys, OpenSTA (`sta`), Python 3
-with numpy and pytest, the IHP SG13G2 PDK under `$PDK_ROOT`, and the `signoff` command.
+You need ngspice 45 with its Icarus interface for d_cosim, Icarus Verilog, Yosys, OpenSTA (`sta`), KLayout,
+Python 3, the IHP SG13G2 PDK under `$PDK_ROOT`, and the `signoff` command, a tool this project needs and does
+not provide. Every target builds its own Python environment under `build/venv` from `requirements.txt` on
+first use.
 
 | Command | What it does |
 |---|---|
-| `make mixer` | the main job: the whole circuit at the typical corner, conversion gain at LO 7 and LO 59 and power |
+| `make mixer` | the main job: the whole circuit at the typical corner, conversion gain at LO 7 and LO 59 with the RF phase inverted, the fixed tone on the IF, and power in its three parts. It prints the simulated time every 2 ns as ngspice runs (about 25 minutes on four cores). |
 | `make check` | the tests that CI runs: the logic benches in Icarus and the Python tests |
 
-`make s11`, `make trim` and `make clkgen` run the other benches at the typical corner, `make timing` times a
-10 ns whole-circuit run, and `make signoff` runs the whole sign-off.
+`make s11`, `make trim` and `make clkgen` run other benches at the typical corner, `make layout` draws the
+slice array into `build/layout`, `make layout-plot` redraws `doc/slice_array_layout.png`, `make crossings`
+runs the block benches at the crossed corners into `doc/crossings.md`, `make timing` times a 10 ns
+whole-circuit run, and `make signoff` runs the whole sign-off.
 
 ## Sign-off
 
-The project is judged by `signoff run signoff/livarix.toml`, which runs every bench at the three corners and
-holds each figure to the limits in `signoff/livarix.limits.toml`, a copy of the locked limits. Only a last
-line of SIGNOFF PASS is signed off. While rows stand in `signoff/pending`, the verdict is SIGNOFF OPEN.
-CI (`.ci/run`) installs the Python packages, runs `make check`, prints `signoff/pending` and ends with the
-whole sign-off run.
+The project is judged by `signoff run` on each configuration in `signoff/`. `signoff/livarix.toml` runs every
+bench at the three corners and holds each figure to `signoff/livarix.limits.toml`, a copy of the locked
+limits, and to the project's own rows. `signoff/slice_array.toml` holds the drawn slice array to zero DRC
+errors, an LVS match and one row of its own. Only a last line of SIGNOFF PASS is signed off. While rows stand
+in `signoff/pending`, the verdict is SIGNOFF OPEN. CI (`.ci/run`) checks the tools, builds the venv, runs
+`make check`, draws the layout, prints `signoff/pending` and ends with the sign-off runs.
 
 ## Run time
 
-A 10 ns run of the first whole circuit at tt (`make timing`, one ngspice thread, before the rf switches
-were split and the lane clocks moved) took 272 CPU seconds, 27.2 CPU seconds per simulated ns. The mixer bench simulates 54 ns at each LO: in the CI run it took 25.9 CPU s per
-simulated ns at tt, 21.9 at slow and 28.5 at fast, per process, and the two LO runs of a corner run as
-parallel processes. The sign-off run took 31 minutes on 8 cores, and the whole of `.ci/run` 33 minutes.
-The whole circuit holds 2135 MOS: 490 in each sampler, 136 in the clock generator, 37 in the comparator and 2
-join switches.
+The whole circuit now holds 2587 MOS: 603 in each sampler, 131 in the clock generator, 42 in the comparator
+and 2 join switches. The mixer bench simulates 54 ns in four processes per corner (LO 7 and LO 59, each with
+the RF phase inverted), at about 25 CPU seconds per simulated ns at tt and one thread each. The CI run above
+took 80 minutes for the sign-off on 8 cores shared with other simulations; CI alone is expected nearer 55.
 
 ## Design notes
 
