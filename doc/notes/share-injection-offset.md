@@ -27,3 +27,9 @@ ground switches' charge at the sampling edge does not, so one fixed size cannot 
 0.3 slice weight at slow and fast together. The fixed tone row stays pending where it misses, with the
 figures of the whole CI run in the README. A switch on b that mirrors each share switch on its own join
 line, or a share that moves s and b symmetrically, would remove the cause rather than balance it.
+
+The whole circuit then read a fixed tone on the IF bin at LO 59 of -25.8, -5.4 and -24.6 dBc at tt, slow and
+fast (CI run of 16285b8), and -51.3, -14.3 and -68.5 dBc at LO 7. That is more signal-independent output
+than the trim bench's offset of a slice weight or less explains, above all at slow. Its cause is not found
+yet. The next runs should save V(s) - V(b) of all four samplers in the whole circuit at slow, and check that
+the lanes' bits are settled at each sampler's hold edge, which the retimed windows moved later than before.
