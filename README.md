@@ -64,8 +64,9 @@ The power figure adds the transistors' supply power over the measured LUT period
 pin) to the logic's power from OpenSTA on the Yosys netlist at the activity of the LO 7 sequence, which is
 the same at every corner. Conversion gain is half the difference of two runs with the RF phase inverted over
 the pin's component at the RF tone, and the fixed tone is half their sum on the IF bin. The CI run drew the
-trim bits at 2.14 fF a code; the committed array has 1.65 fF a code above the LSB, which moves the sampler
-gain by about +0.1 dB through the capacitance ratio and was run only in the trim bench.
+trim bits at 2.14 fF a code; the committed array has 1.65 fF a code above the LSB. From the capacitance
+ratio that should raise the sampler gain by about 0.1 dB, but the whole circuit was not rerun with it; only
+the trim bench and the slice array's own sign-off were.
 
 The rows of the specification that wait for the numpy model (quantization spur, noise figure, interleaving
 spurs and their yield, model agreement), the calibration search, and the stock OpenROAD flow of the logic are
