@@ -84,9 +84,23 @@ def transient(step, stop, every):
     return lines + [f"echo simulated {stop * 1e9:g} ns of {stop * 1e9:g} ns"]
 
 
+def _beside(path, data):
+    """path as the deck must name it: ngspice lower-cases the .model line, so a folder such as /tmp/RunA
+    would not be found. run() starts ngspice in the folder of the deck's data file, and the logic is
+    built below it, so the path is given relative to that folder."""
+    relative = os.path.relpath(path, Path(data).parent)
+    if relative != relative.lower():
+        raise MeasureError(f"{relative}: ngspice would lower-case this path; keep the logic in a lower-case folder")
+    return relative
+
+
 def deck(title, *, vdd, stimulus, saves, stop, data, vvp, header, netlist,
-         trims=(32, 32, 32, 32), trim_ext=1, release=1.5e-9, step=20e-12, every=2e-9):
+         trims=(32, 32, 32, 32), trim_ext=1, release=1.5e-9, step=5e-12, every=2e-9):
     """A whole-circuit deck: power-up, 4 GHz clock through 50 ohm, logic, DUT and IF loads.
+
+    step is also the largest time step. At 20 ps the samplers' 4 GHz clock came out with high times of
+    104 to 149 ps at slow (141 ps at 5 ps or less) and some windows were lost, see
+    doc/notes/mixer-time-step.md.
 
     stimulus holds the lines that drive node pin (the IP's rf pin); saves are the vectors written to data.
     The run echoes the simulated time every `every` seconds.
@@ -117,7 +131,7 @@ def deck(title, *, vdd, stimulus, saves, stop, data, vvp, header, netlist,
     lines += ["* logic under co-simulation",
               f".model tobits adc_bridge (in_low={0.5 * vdd:.4g} in_high={0.5 * vdd:.4g} rise_delay=1p fall_delay=1p)",
               f".model tovolts dac_bridge (out_low=0 out_high={vdd} t_rise=30p t_fall=30p)",
-              f'.model rtl d_cosim (simulation="ivlng" sim_args=["{vvp}"] delay=10p)',
+              f'.model rtl d_cosim (simulation="ivlng" sim_args=["{_beside(vvp, data)}"] delay=10p)',
               f"ain {_vector(inputs)} {_vector(digital_in)} tobits",
               f"alogic {_vector(digital_in[::-1])} {_vector(digital_out)} rtl",
               f"aout {_vector(d for d, _ in bridged)} {_vector(n for _, n in bridged)} tovolts", ""]

@@ -39,12 +39,13 @@ xnc s2 ck vss vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 + d0 d1 d2 d3 d4 sh tr0 tr1 tr2 tr3 tr4 tr5 vdd vss
 
 * local clock buffer
-* Fanout two keeps a full swing at 4 GHz at the slow corner. The stages are skewed to lengthen the
-* high half of ck_e, which the loaded clks shortens at slow and which sets the pulse width below.
+* Fanout two keeps a full swing at 4 GHz at the slow corner. The second stage is skewed to lengthen the
+* high half of ck_e, which sets the pulse width below at -40 C, but not so far that the low half, in which
+* the pulse stages' x must rise, gets too short at 85 C (p 13 / n 6.0 um, doc/notes/sampler-clock-duty-hot.md).
 xick1n ck_1 clk vss vss sg13_lv_nmos w=4.6u l=0.13u ng=2 as=1.564p ad=0.874p ps=10.56u pd=5.36u
 xick1p ck_1 clk vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-xick2n ck_e ck_1 vss vss sg13_lv_nmos w=5.8u l=0.13u ng=2 as=1.972p ad=1.102p ps=12.96u pd=6.56u
-xick2p ck_e ck_1 vdd vdd sg13_lv_pmos w=15u l=0.13u ng=4 as=3.975p ad=2.85p ps=24.62u pd=16.52u
+xick2n ck_e ck_1 vss vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
+xick2p ck_e ck_1 vdd vdd sg13_lv_pmos w=13u l=0.13u ng=3 as=3.12p ad=3.12p ps=18.77u pd=18.77u
 
 * local phase buffers
 * One inverter each, so a pulse stage sees the phase before its window inverted and low on the

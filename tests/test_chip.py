@@ -59,8 +59,28 @@ def test_deck_feeds_both_supplies_and_runs_in_pieces():
     assert "vsup vdd 0 pwl(0 0 500p 1.2)" in lines
     assert "vsupclk vdd_clk 0 pwl(0 0 500p 1.2)" in lines
     control = lines[lines.index(".control"):]
-    assert control[4:4 + 10] == chip.transient(20e-12, 5e-9, 2e-9)
+    assert control[4:4 + 10] == chip.transient(5e-12, 5e-9, 2e-9)
     assert control.index("wrdata run.txt v(pin) i(vsupclk)") > control.index("echo simulated 5 ns of 5 ns")
+
+
+def test_deck_steps_no_coarser_than_5_ps():
+    # At 20 ps the samplers' 4 GHz clock lost windows at slow (doc/notes/mixer-time-step.md)
+    text = chip.deck("step", vdd=1.08, stimulus=["vrf pin 0 0"], saves=["v(pin)"], stop=3e-9,
+                     data="run.txt", vvp="logic.vvp", header="header.spice", netlist="cells.spice")
+    steps = [float(line.split()[1]) for line in text.splitlines() if line.startswith("tran ")]
+    assert steps == [5e-12]
+
+
+def test_deck_names_the_logic_beside_its_run_folder():
+    # ngspice lower-cases the d_cosim line, so /tmp/RunA/... would not be found
+    text = chip.deck("path", vdd=1.2, stimulus=["vrf pin 0 0"], saves=["v(pin)"], stop=1e-9,
+                     data="/tmp/RunA/mixer/lo7_p0.txt", vvp="/tmp/RunA/mixer/logic_lo7/logic.vvp",
+                     header="header.spice", netlist="cells.spice")
+    assert 'sim_args=["logic_lo7/logic.vvp"]' in text
+    with pytest.raises(chip.MeasureError):
+        chip.deck("path", vdd=1.2, stimulus=["vrf pin 0 0"], saves=["v(pin)"], stop=1e-9,
+                  data="/tmp/RunA/lo7_p0.txt", vvp="/tmp/RunA/Logic/logic.vvp",
+                  header="header.spice", netlist="cells.spice")
 
 
 def test_environment_needs_the_signoff_start_up_file(monkeypatch):

@@ -130,8 +130,9 @@ in `signoff/pending`, the verdict is SIGNOFF OPEN. CI (`.ci/run`) checks the too
 
 The whole circuit now holds 2587 MOS: 603 in each sampler, 131 in the clock generator, 42 in the comparator
 and 2 join switches. The mixer bench simulates 54 ns in four processes per corner (LO 7 and LO 59, each with
-the RF phase inverted), at about 25 CPU seconds per simulated ns at tt and one thread each. The CI run above
-took 80 minutes for the sign-off on 8 cores shared with other simulations; CI alone is expected nearer 55.
+the RF phase inverted), with a largest time step of 5 ps and one thread each: about 35 CPU seconds per
+simulated ns at slow (`doc/notes/mixer-time-step.md`; a 20 ps step lost sampler windows at slow). The S11
+bench simulates 41 ns in one process per corner.
 
 ## Design notes
 

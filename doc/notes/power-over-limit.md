@@ -23,3 +23,13 @@ and fewer toggling flip-flops in the lanes.
 The lanes were then taken from 9.46 to 6.11 mW at LO 7 (`make logic-power`) with Gray-coded indices, kit
 clock gates on the flip-flops that hold while a lane runs, and a lighter entry select
 (`doc/notes/logic-index-and-gating.md`). With the transistors unchanged that brings the whole IP near 39 mW.
+
+A split of the sampler supply by device group (each group on its own 0 V source in a copy of the deck
+that `signoff sim signoff/livarix.toml mixer --corner tt` writes, LO 7, mean over 7 to 11 ns, 20 ps
+step) gave 25.74 mW for the four samplers, 6.43 mW each, in this order of size: hold driver and its
+loads (the 121 um balance device, the slice latches) 1.01 mW, reset driver 0.86, transfer drivers and
+steering 0.69 to 0.82, local 4 GHz clock buffer 0.79, window latches with their start inverters 0.68,
+sample driver 0.65, the four pulse stages with their buffers 0.63, track driver 0.47, slice latches
+0.27 to 0.37, share driver 0.16, phase inverters 0.11. The clock generator drew 6.92 mW. No single
+group holds the 9 mW that the row needs; the 4 GHz parts (clock buffer and pulse stages, 1.42 mW a
+sampler) and the hold and reset lines are the largest.
