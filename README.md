@@ -36,20 +36,20 @@ are listed with their reasons in `signoff/pending`, which CI prints.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
-| Conversion gain, LO 7 (cg_7_db) | -12 to -7 dB | -7.97 | -9.86 | -8.19 | met |
-| Gain at LO 59 | | -8.58 | -11.01 | -8.75 | |
-| Flatness, LO 59 less LO 7 (cg_flat_db) | ±1.5 dB | -0.61 | -1.15 | -0.56 | met |
-| Fixed tone on the IF, LO 59, 25 mV on the pin (fixed_tone_59_dbc) | ≤ -40 dBc | -25.8 | -5.4 | -24.6 | pending |
-| Fixed tone on the IF, LO 7 | | -51.3 | -14.3 | -68.5 | |
-| Power (power_mw) | ≤ 30 mW at tt | 39.11 | 28.72 | 48.63 | pending |
-| of which clkgen, samplers with output and comparator, logic | | 6.92, 26.08, 6.11 | 4.98, 17.62, 6.11 | | |
-| S11, 0.0625 to 1.906 GHz (s11_max_db) | ≤ -8 dB | -7.71 | -8.96 | -7.87 | pending |
-| Trim step (step_pct), own runs of `signoff sim ... trim` on the committed array | 0.15 to 0.25 % | 0.2175 | 0.1888 | 0.2494 | met |
-| Shortest switch window, any sampler (window_min_ps) | ≥ 180 ps | 214.1 | 183.0 | 219.2 | met |
-| Slice share switches with the C_SH switch (share_join_ps) | ≥ 150 ps | 207.8 | 184.4 | 218.2 | met |
-| Bottom switch ahead of the rf switches (sample_lead_ps) | ≥ 15 ps | 23.3 | 40.4 | 16.7 | met |
-| Transfer below 20% before reset above 20% (transfer_reset_gap_ps) | ≥ 0 ps | 20.0 | 44.2 | 13.0 | met |
-| Sampling edges off 250 ps (edge_spacing_err_ps) | ≤ 3 ps | 0.01 | 1.44 | 0.04 | met |
+| Conversion gain, LO 7 (cg_7_db) | -12 to -7 dB | -7.97 | -11.71 ¹ | -8.19 | met |
+| Gain at LO 59 | | -8.58 | -11.63 ¹ | -8.75 | |
+| Flatness, LO 59 less LO 7 (cg_flat_db) | ±1.5 dB | -0.61 | 0.08 ¹ | -0.56 | met |
+| Fixed tone on the IF, LO 59, 25 mV on the pin (fixed_tone_59_dbc) | ≤ -40 dBc | -25.8 | -24.2 ¹ | -24.6 | pending |
+| Fixed tone on the IF, LO 7 | | -51.3 | -47.8 ¹ | -68.5 | |
+| Power (power_mw) | ≤ 30 mW at tt | 39.11 | 30.62 ¹ | 48.63 | pending |
+| of which clkgen, samplers with output and comparator, logic | | 6.92, 26.08, 6.11 | 4.98, 19.53, 6.11 ¹ | | |
+| S11, 0.0625 to 1.906 GHz (s11_max_db) | ≤ -8 dB | -7.73 ² | -8.96 | -7.87 | pending |
+| Trim step (step_pct); tt and slow from own runs on the committed array before the clock buffer change | 0.15 to 0.25 % | 0.2175 | 0.1888 | 0.2495 ² | met |
+| Shortest switch window, any sampler (window_min_ps) | ≥ 180 ps | 213.97 ² | 183.4 ² | 219.13 ² | met |
+| Slice share switches with the C_SH switch (share_join_ps) | ≥ 150 ps | 207.81 ² | 182.60 ² | 218.19 ² | met |
+| Bottom switch ahead of the rf switches (sample_lead_ps) | ≥ 15 ps | 23.34 ² | 40.47 ² | 16.68 ² | met |
+| Transfer below 20% before reset above 20% (transfer_reset_gap_ps) | ≥ 0 ps | 20.07 ² | 43.96 ² | 12.83 ² | met |
+| Sampling edges off 250 ps (edge_spacing_err_ps) | ≤ 3 ps | 0.02 ² | 2.15 ² | 0.04 ² | met |
 | Divider f_max (f_max_ghz) | ≥ 5 GHz | 6 | 4 | 7 | pending at slow |
 | Track window at the clkgen pins (track_ps) | 150 to 240 ps | 221.7 | 191.3 | 234.8 | met |
 | Phase non-overlap (nonoverlap_ps) | ≥ 10 ps | 23.2 | 31.3 | 12.8 | met |
@@ -60,20 +60,29 @@ are listed with their reasons in `signoff/pending`, which CI prints.
 | Slice array: DRC errors, LVS | 0, match | 0, match | | | met (`signoff/slice_array.toml`) |
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | met (Icarus) |
 
+¹ Own run of `signoff sim signoff/livarix.toml mixer --corner slow` on the circuit of commit 515764d, with the
+5 ps step. The earlier slow figures (cg_7 -9.86 dB in the CI run of 16285b8, -15.0 dB in that of f589d7c) came
+from a 20 ps step, at which the samplers' 4 GHz clock lost windows at slow (`doc/notes/mixer-time-step.md`).
+² Own runs of `signoff sim` on the circuit of commit 515764d (sampler timing at all three corners, S11 at tt
+with the 5 ps step, trim at fast). The other tt and fast mixer and S11 figures are from the 20 ps step of the
+CI run of 16285b8.
+
 The power figure adds the transistors' supply power over the measured LUT period (clkgen on its own supply
 pin) to the logic's power from OpenSTA on the Yosys netlist at the activity of the LO 7 sequence, which is
 the same at every corner. Conversion gain is half the difference of two runs with the RF phase inverted over
-the pin's component at the RF tone, and the fixed tone is half their sum on the IF bin. The CI run drew the
-trim bits at 2.14 fF a code; the committed array has 1.65 fF a code above the LSB. From the capacitance
-ratio that should raise the sampler gain by about 0.1 dB, but the whole circuit was not rerun with it; only
-the trim bench and the slice array's own sign-off were.
+the pin's component at the RF tone, and the fixed tone is half their sum on the IF bin. The CI run of 16285b8
+drew the trim bits at 2.14 fF a code; the committed array has 1.65 fF a code above the LSB, which the runs
+marked ¹ and ² include.
 
 The rows of the specification that wait for the numpy model (quantization spur, noise figure, interleaving
 spurs and their yield, model agreement), the calibration search, and the stock OpenROAD flow of the logic are
 not built yet. The block benches at the crossed corners of the supply and temperature ranges, with the
-passives crossed against the MOS corner, are recorded in `doc/crossings.md` (`make crossings`). They miss the
-shortest window and the sampling-edge spacing at (ss, 1.08 V, 85 °C), the divider speed at the ss crossings,
-and the trim step at the ff crossings on the earlier trim bits; these stand in `signoff/pending`.
+passives crossed against the MOS corner, are recorded in `doc/crossings.md` (`make crossings`, runs of
+16285b8). Since then the samplers' local clock buffer was rebalanced for 85 °C: at (ss, 1.08 V, 85 °C) the
+sampler timing bench now reads a shortest window of 184.2 ps and edges 2.05 ps off (178.6 and 9.44 before,
+`doc/notes/sampler-clock-duty-hot.md`), and the trim step on the committed bits reads 0.180 to 0.225 % at four
+crossings and 0.2605 % at (ff, bcs, 1.32 V, -40 °C) (`bench/crossings.py --only trim`). The divider speed at
+the ss crossings and that trim step stand in `signoff/pending`; the document was not regenerated.
 
 ## Using it
 
