@@ -60,12 +60,13 @@ xnb y x s2 vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36
 xnc s2 ck vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u
 .ends flop_input
 
-* Local clock buffer of one sampler
+* Local clock buffer of one sampler, sized as there, with the inverted-clock gates of its four pulse stages
 .subckt local_buffer in out vdd vss
-xn1 mid in vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xp1 mid in vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u
-xn2 out mid vss vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=2.04p ps=13.36u pd=13.36u
-xp2 out mid vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4 as=3.06p ad=3.06p ps=20.04u pd=20.04u
+xn1 mid in vss vss sg13_lv_nmos w=4.6u l=0.13u ng=2 as=1.564p ad=0.874p ps=10.56u pd=5.36u
+xp1 mid in vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+xn2 out mid vss vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
+xp2 out mid vdd vdd sg13_lv_pmos w=13u l=0.13u ng=3 as=3.12p ad=3.12p ps=18.77u pd=18.77u
+xnx vss mid vss vss sg13_lv_nmos w=2.4u l=0.13u m=4 as=0.816p ad=0.816p ps=5.48u pd=5.48u
 .ends local_buffer
 
 .control

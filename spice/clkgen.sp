@@ -14,26 +14,36 @@ xmp_in4 clock buffer3 vdd vdd sg13_lv_pmos w=24u l=0.13u ng=6 as=5.44p ad=5.44p 
 
 * Sampler clock
 * clks is taken from the ring clock through nine stages, so that it is inverted and as late as the
-* phase edges, which then fall midway between its rising edges at every corner. The last five stages
-* grow by less than two, because at slow a steeper stage loses swing at 4 GHz.
+* phase edges, which then fall midway between its rising edges at every corner. At slow a 4 GHz stage
+* magnifies a duty error, so stages 2 and 6 hold the duty: each is coupled in through a MIM cap and
+* biased through rhigh from the output three stages on, which keeps the mean of that output, and so
+* its duty, at the trip point of the coupled stage whatever the duty that arrives.
 xmn_cs0 clks_0 clock vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-xmp_cs0 clks_0 clock vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 as=1.02p ad=1.02p ps=7.36u pd=7.36u
-xmn_cs1 clks_1 clks_0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmp_cs0 clks_0 clock vdd vdd sg13_lv_pmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
+xmn_cs1 clks_1 clks_0 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
 xmp_cs1 clks_1 clks_0 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmn_cs2 clks_2 clks_1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmp_cs2 clks_2 clks_1 vdd vdd sg13_lv_pmos w=2.55u l=0.13u ng=1 as=0.867p ad=0.867p ps=5.78u pd=5.78u $ 2.55 um: sets the duty of clks near 50% at slow, where the taper magnifies any error
-xmn_cs3 clks_3 clks_2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* Early duty loop, clks_4 onto the input of stage 2
+xc_early clks_1 restore_early cap_cmim w=7u l=7u $ 75 fF: restore_early swings 90% of clks_1
+xr_early clks_4 restore_early vss rhigh w=0.5u l=4u b=0 $ 13 kohm at tt, 19 kohm at slow: about 1 ns with the cap
+xmn_cs2 clks_2 restore_early vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+xmp_cs2 clks_2 restore_early vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmn_cs3 clks_3 clks_2 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
 xmp_cs3 clks_3 clks_2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmn_cs4 clks_4 clks_3 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-xmp_cs4 clks_4 clks_3 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 as=1.02p ad=1.02p ps=7.36u pd=7.36u
-xmn_cs5 clks_5 clks_4 vss vss sg13_lv_nmos w=2.7u l=0.13u ng=1 as=0.918p ad=0.918p ps=6.08u pd=6.08u
-xmp_cs5 clks_5 clks_4 vdd vdd sg13_lv_pmos w=5.4u l=0.13u ng=3 as=1.224p ad=1.224p ps=8.56u pd=8.56u
-xmn_cs6 clks_6 clks_5 vss vss sg13_lv_nmos w=5u l=0.13u ng=2 as=1.7p ad=1.7p ps=11.36u pd=11.36u
-xmp_cs6 clks_6 clks_5 vdd vdd sg13_lv_pmos w=10u l=0.13u ng=5 as=2.04p ad=2.04p ps=14.04u pd=14.04u
-xmn_cs7 clks_7 clks_6 vss vss sg13_lv_nmos w=9u l=0.13u ng=4 as=2.295p ad=2.295p ps=15.54u pd=15.54u
-xmp_cs7 clks_7 clks_6 vdd vdd sg13_lv_pmos w=18u l=0.13u ng=4 as=4.59p ad=4.59p ps=29.04u pd=29.04u
-xmn_cs8 clks clks_7 vss vss sg13_lv_nmos w=17u l=0.13u ng=4 as=4.335p ad=4.335p ps=27.54u pd=27.54u $ about 190 fF of wire, four local buffers and own junction
-xmp_cs8 clks clks_7 vdd vdd sg13_lv_pmos w=34u l=0.13u ng=8 as=7.225p ad=7.225p ps=45.9u pd=45.9u
+xmn_cs4 clks_4 clks_3 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmp_cs4 clks_4 clks_3 vdd vdd sg13_lv_pmos w=3.5u l=0.13u ng=1 as=1.19p ad=1.19p ps=7.68u pd=7.68u
+xmn_cs5 clks_5 clks_4 vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
+xmp_cs5 clks_5 clks_4 vdd vdd sg13_lv_pmos w=4.2u l=0.13u ng=1 as=1.428p ad=1.428p ps=9.08u pd=9.08u
+
+* Late duty loop, clks onto the input of stage 6
+xc_late clks_5 restore_late cap_cmim w=9u l=9u $ 122 fF, five times the gate of stage 6
+xr_late clks restore_late vss rhigh w=0.5u l=2u b=0 $ 7 kohm at tt, 10 kohm at slow
+xmn_cs6 clks_6 restore_late vss vss sg13_lv_nmos w=5u l=0.13u ng=2 as=1.7p ad=1.7p ps=11.36u pd=11.36u
+xmp_cs6 clks_6 restore_late vdd vdd sg13_lv_pmos w=12u l=0.13u ng=3 as=2.72p ad=2.72p ps=17.36u pd=17.36u $ the trip point sets the clks duty, and with it the high half of ck_e that the pulses last
+xmn_cs7 clks_7 clks_6 vss vss sg13_lv_nmos w=9.5u l=0.13u ng=3 as=2.153p ad=2.153p ps=14.03u pd=14.03u
+xmp_cs7 clks_7 clks_6 vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=4.08p ad=4.08p ps=26.04u pd=26.04u
+xmn_cs8 clks clks_7 vss vss sg13_lv_nmos w=20u l=0.13u ng=5 as=4.08p ad=4.08p ps=26.04u pd=26.04u $ 120 fF of wire and four local buffers
+xmp_cs8 clks clks_7 vdd vdd sg13_lv_pmos w=30u l=0.13u ng=8 as=6.375p ad=6.375p ps=40.9u pd=40.9u
 
 * Each ring bit is held twice, true and complement, so that no flop waits on an
 * inverter. The keepers below settle a pair that powers up equal.

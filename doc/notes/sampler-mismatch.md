@@ -1,20 +1,55 @@
 # Sampler mismatch runs
 
-`bench/sampler_match.sp` (one sampler, 8 cycles) and `bench/skew_match.sp` (clock generator and four
-samplers, 6 ns) were run with `signoff sim ... --samples N` from a configuration outside the repository, on
-the circuit before the last trim-bit change. They are not in the sign-off yet, for the reasons below.
+Mismatch is drawn with fixed seeds by `signoff` (`samples` on a row), at the slow corner, where the
+interleave row is judged, and at tt. Two benches carry the rows of the project's own configuration:
 
-| Figure | slow, 20 seeds | tt, 5 seeds |
-|---|---|---|
-| gain at +31 less +0 over the pin, sigma / mean | 1.44% (3 sigma near 23 trim codes) | 2.16% (near 30 codes) |
-| trim step per seed | 0.178 to 0.192% | 0.215 to 0.218% |
-| share-injection offset, slice weights | mean 0.30, sigma 0.26 | 1.0 to 2.6 |
-| worst sampling-edge departure from a 250 ps grid | 4 of 20 seeds gave figures (3.2 to 10.8 ps) | mean 3.6 ps, about 3 ps sigma per edge |
+- `bench/sampler_match.sp`: one sampler on ideal phases for 8 cycles, its weight at +31 and +0 with trim
+  code 32 and at +31 with trims 0 and 63 (about 60 CPU seconds a seed).
+- `bench/sampler_timing.sp`: the clock generator and the four samplers from power-up, the windows at the
+  switch gates and the four sampling edges (about 400 CPU seconds a seed at slow).
 
-Failures found: at slow, clks stops swinging under mismatch in 16 of 20 seeds (it spanned -0.05 to 0.81 V
-in seed 1, and stayed flat in seed 7), so the samplers' local clocks never toggle; the nominal circuit
-passes. This fits the duty sensitivity of the clks taper in `doc/notes/clkgen-sampler-clock.md`, and it is
-not mended. The skew of about 3 ps sigma is six times the 0.5 ps the stretch rows need, because the sampling
-edge passes through a pulse stage, a latch and four driver stages in each sampler. The gain spread comes
-from transistor mismatch (capacitor mismatch alone moved it by 0.02%). The skew bench also takes about
-200 CPU seconds a sample, over the 90 s aimed at for CI.
+A former skew bench (the clock generator and four samplers for 6 ns with the supply held at vdd from
+t = 0) was removed: the duty loops of the clock generator settle only after about 4 ns from such a start at
+slow (`doc/notes/clkgen-clks-mismatch.md`), and the sampler timing bench reads the same edges from a supply
+ramp.
+
+## Results
+
+Own runs of `signoff sim signoff/livarix.toml BENCH --corner X`: the sampler_match rows with 20 seeds at
+each corner, on the circuit with the clock generator's duty loops and before the sample and hold driver
+change of `doc/notes/power-over-limit.md`, and the sampler timing rows with their 8 seeds at slow on the
+circuit with that change:
+
+| Figure | slow | tt | Row |
+|---|---|---|---|
+| gain at +31 less +0 over the pin, sigma / mean | 1.45% | 1.68% | 1.55% at slow, 1.81% at tt (3 sigma within 25 trim codes): met |
+| trim step, every seed | 0.178 to 0.191% | 0.214 to 0.220% | 0.15 to 0.25%: met |
+| share-injection offset at +0, sigma | 0.26 slice weights | 0.46 slice weights | 0.3 (stretch) |
+| shortest window, every seed | 172.5 to 184.0 ps, 5 of 8 below 180 | | at least 180 ps: missed |
+| sampling edges off 250 ps, every seed | 7.3 to 19.8 ps, 8 of 8 above 3 | | at most 3 ps: missed |
+
+Per seed at slow (ps): shortest window 180.5, 172.6, 172.5, 178.1, 175.4, 175.4, 184.0, 183.1; slice share
+switches with the C_SH switch 178.0, 172.9, 177.1, 180.6, 190.5, 183.6, 178.9, 180.1 (row 150 ps, met in
+every seed); sampling edges off 250 ps 13.9, 15.0, 19.8, 16.1, 7.6, 9.2, 7.3, 12.7. The nominal run reads
+182.9 ps and 1.60 ps. Every seed kept every window of the four samplers.
+
+Two failures seen on the way are mended. With the former clks chain, clks stopped swinging in 16 of 20
+seeds (`doc/notes/clkgen-clks-mismatch.md`). With the duty loops and a 9 um stage 6 pmos, one sampler lost
+every window in seeds 2 and 8 of a 10-seed run outside the repository, because the rst latch's set pulse
+ended before its q had crossed; the 12 um pmos mends both. In seed 9 of that run, which the 8 seeds of the
+rows do not reach, the divider counted by five and the phases came at a 1.25 ns period: the divider's
+speed at slow is short of 5 GHz without mismatch too (`doc/notes/clkgen-slow-divider.md`), so it stays with
+the clk_fmax row.
+
+## Causes
+
+The sampling edge is the fall of `sample`. It leaves the local clock edge through a pulse stage, two buffer
+inverters, the two NANDs of the share latch, the NAND that forms the sample window and three driver stages,
+nine gates and about 600 ps at slow. Each gate's delay carries its own mismatch, so the four edges scatter
+by 8 to 19 ps at slow against the 3 ps that the row and the interleave row's budget allow. A short path
+from the clock edge to the bottom switch (a dynamic stage clocked by ck_e that discharges the sample driver's
+input, with the latch only arming it) is the fix that the plan names. It is not built in this circuit.
+
+The windows narrow by up to 8 ps under mismatch at slow because each is bounded by two latch edges whose
+gates carry independent mismatch. The gain spread comes from transistor mismatch; capacitor mismatch alone
+moved it by 0.02%.

@@ -33,3 +33,13 @@ fast (CI run of 16285b8), and -51.3, -14.3 and -68.5 dBc at LO 7. That is more s
 than the trim bench's offset of a slice weight or less explains, above all at slow. Its cause is not found
 yet. The next runs should save V(s) - V(b) of all four samplers in the whole circuit at slow, and check that
 the lanes' bits are settled at each sampler's hold edge, which the retimed windows moved later than before.
+
+With the 5 ps step, the samplers' rebalanced local clock, the clock generator's duty loops and the third
+power attempt's sample and hold drivers, the mixer at slow reads -23.3 dBc at LO 59 and -23.4 dBc at LO 7
+(own run of `signoff sim signoff/livarix.toml mixer --corner slow`; -33.1 and -37.4 dBc before the driver
+change). The half sum of the RF pair at LO 7 holds 0.47, 0.22 and 0.15 mV at bins 1, 3 and 5 of the 32 ns
+table period, against 3.4 mV at bin 7. A sign-following offset equal in the four samplers would put 0.0035
+of the bin 7 part on bin 1, not 0.14. Since the LO 7 table's second half is the first half negated, an
+offset that is an odd function of the coefficient and differs between samplers puts energy on every odd
+bin, so the offset differs between the four samplers at slow, or depends on more than the sign. Saving
+V(s) - V(b) of all four samplers at slow remains the next run.
