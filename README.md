@@ -77,12 +77,10 @@ marked ¹ and ² include.
 The rows of the specification that wait for the numpy model (quantization spur, noise figure, interleaving
 spurs and their yield, model agreement), the calibration search, and the stock OpenROAD flow of the logic are
 not built yet. The block benches at the crossed corners of the supply and temperature ranges, with the
-passives crossed against the MOS corner, are recorded in `doc/crossings.md` (`make crossings`, runs of
-16285b8). Since then the samplers' local clock buffer was rebalanced for 85 °C: at (ss, 1.08 V, 85 °C) the
-sampler timing bench now reads a shortest window of 184.2 ps and edges 2.05 ps off (178.6 and 9.44 before,
-`doc/notes/sampler-clock-duty-hot.md`), and the trim step on the committed bits reads 0.180 to 0.225 % at four
-crossings and 0.2605 % at (ff, bcs, 1.32 V, -40 °C) (`bench/crossings.py --only trim`). The divider speed at
-the ss crossings and that trim step stand in `signoff/pending`; the document was not regenerated.
+passives crossed against the MOS corner, are recorded in `doc/crossings.md` (`make crossings` on commit
+0ea3b75, 25 runs in 37 minutes). Every bench meets its rows there except the divider, which reaches 4 GHz
+against 5 at both ss crossings as at slow, and the trim step, 0.2619 % at (ff, bcs, 1.32 V, -40 °C) against
+0.25 %; both stand in `signoff/pending`.
 
 ## Using it
 

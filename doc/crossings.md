@@ -12,7 +12,7 @@ the script writes in the same form, with the passives' corner crossed against th
 cells that `signoff sim` wrote for that bench. In every run slice_array is the netlist that signoff sim extracts from its layout, as in sign-off.
 Each run is one nominal run without mismatch.
 
-The 25 runs, at most 2 at a time, took 36.5 minutes on commit 16285b8 with uncommitted changes in spice/, bench/ or signoff/.
+The 25 runs, at most 2 at a time, took 37.0 minutes, and started from commit 0ea3b75.
 Each figure is judged against every row of `signoff/livarix.toml` and its included limits that
 names it, and a missed row is marked in its cell. The comparator's offset row is a sigma over
 mismatch samples, so it is not judged here, and `offset_mv` is the offset without mismatch. The runs
@@ -22,62 +22,58 @@ are kept in `build/crossings/`.
 
 | Figure | Limit | ss, wcs, 1.08 V, 85 °C | ff, bcs, 1.08 V, 85 °C | ff, bcs, 1.32 V, -40 °C | ss, bcs, 1.08 V, -40 °C | ff, wcs, 1.32 V, 85 °C |
 |---|---|---|---|---|---|---|
-| step_pct | 0.15 to 0.25 % | 0.2035 | 0.2502 missed | 0.29 missed | 0.2311 | 0.2582 missed |
-| weight_err_lsb | none | 0.8228 | 0.4969 | 1.087 | 1.378 | 1.184 |
-| vsb_zero | none | -0.002351 | 0.001298 | 0.00264 | -0.002744 | 0.003203 |
-| vsb_pos31 | none | 0.093 | 0.08032 | 0.07405 | 0.08861 | 0.0823 |
+| step_pct | 0.15 to 0.25 % | 0.1788 | 0.2244 | 0.2619 missed | 0.2004 | 0.2327 |
+| weight_err_lsb | none | 0.8905 | 0.1175 | 0.2859 | 1.1355 | 0.2545 |
+| vsb_zero | none | -0.0028235 | -0.00013139 | 0.00073918 | -0.0033879 | 0.00071287 |
+| vsb_pos31 | none | 0.097401 | 0.085551 | 0.080308 | 0.093859 | 0.086721 |
 
 ## sampler_timing
 
 | Figure | Limit | ss, wcs, 1.08 V, 85 °C | ff, bcs, 1.08 V, 85 °C | ff, bcs, 1.32 V, -40 °C | ss, bcs, 1.08 V, -40 °C | ff, wcs, 1.32 V, 85 °C |
 |---|---|---|---|---|---|---|
-| window_min_ps | ≥ 180 ps | 178.6 missed | 205.5 | 222.7 | 183 | 219.2 |
-| share_join_ps | ≥ 150 ps | 177.4 | 207 | 220.4 | 184.4 | 218.2 |
-| sample_lead_ps | ≥ 15 ps | 38.43 | 25.2 | 15.77 | 40.44 | 16.66 |
-| transfer_reset_gap_ps | ≥ 0 ps | 40.23 | 22.3 | 13.28 | 44.21 | 13.03 |
-| edge_spacing_err_ps | ≤ 3 ps | 9.44 missed | 0.025 | 0.055 | 1.441 | 0.036 |
-| track_join_gap_ps | none | 26.05 | 14.15 | 10.23 | 26.38 | 10.4 |
-| reset_track_gap_ps | none | 41.53 | 15.86 | 9.269 | 46.24 | 8.955 |
-| share_transfer_gap_ps | none | 2.418 | 4.643 | 2.78 | 2.998 | 3.776 |
+| window_min_ps | ≥ 180 ps, every sample ≥ 180 ps over 8 samples | 183.73 | 205.53 | 222.86 | 182.88 | 219.26 |
+| share_join_ps | ≥ 150 ps | 181.16 | 206.67 | 220.15 | 183.41 | 217.92 |
+| sample_lead_ps | ≥ 15 ps | 53.544 | 34.774 | 22.394 | 54.44 | 23.929 |
+| transfer_reset_gap_ps | ≥ 0 ps | 40.377 | 21.677 | 13.174 | 43.691 | 12.531 |
+| edge_spacing_err_ps | ≤ 3 ps, every sample ≤ 3 ps over 8 samples | 1.627 | 0.033 | 0.023 | 1.71 | 0.033 |
+| track_join_gap_ps | none | 29.15 | 14.618 | 10.517 | 27.743 | 10.771 |
+| reset_track_gap_ps | none | 46.755 | 16.53 | 9.704 | 46.885 | 9.375 |
+| share_transfer_gap_ps | none | 3.025 | 4.688 | 2.785 | 2.7 | 3.702 |
 
 ## clkgen
 
 | Figure | Limit | ss, wcs, 1.08 V, 85 °C | ff, bcs, 1.08 V, 85 °C | ff, bcs, 1.32 V, -40 °C | ss, bcs, 1.08 V, -40 °C | ff, wcs, 1.32 V, 85 °C |
 |---|---|---|---|---|---|---|
-| track_ps | 150 to 240 ps | 199.6 | 223.5 | 233.4 | 191.3 | 234.8 |
-| nonoverlap_ps | ≥ 10 ps | 20.5 | 21.9 | 13.75 | 31.27 | 12.85 |
+| track_ps | 150 to 240 ps | 198.39 | 223.76 | 233.12 | 187.46 | 234.92 |
+| nonoverlap_ps | ≥ 10 ps | 20.788 | 21.765 | 14.169 | 35.656 | 12.637 |
 | f_max_ghz | ≥ 5 GHz | 4 missed | 6 | 7 | 4 missed | 7 |
-| lclk_skew_ps | ≤ 40 ps | 23.75 | 7.649 | 4.799 | 30.05 | 4.378 |
-| phase_after_clks_min_ps | ≥ 70 ps | 119.8 | 115.5 | 116 | 104.4 | 118 |
-| phase_after_clks_max_ps | ≤ 180 ps | 168.2 | 142 | 132.6 | 162.7 | 133.3 |
-| clks_duty_pct | 45 to 55 % | 51.24 | 54.11 | 51.71 | 51.28 | 52.34 |
-| clks_swing_pct | ≥ 90 % | 102.6 | 105.7 | 107 | 105.5 | 105.6 |
-| ph0_rise_after_clk_ps | none | 107.4 | 156.5 | 22.78 | 97.19 | 44.57 |
-| ph0_fall_after_clk_ps | none | 80.15 | 134.4 | 9.171 | 65.57 | 31.57 |
-| idd_ma | none | 4.692 | 5.306 | 6.62 | 4.74 | 6.691 |
+| lclk_skew_ps | ≤ 40 ps | 23.859 | 7.598 | 4.874 | 30.249 | 4.424 |
+| phase_after_clks_min_ps | ≥ 70 ps | 105.92 | 114.69 | 119.2 | 87.107 | 119.99 |
+| phase_after_clks_max_ps | ≤ 180 ps | 157.67 | 141.18 | 136.25 | 146.26 | 135.12 |
+| clks_duty_pct | 45 to 55 % | 50.564 | 52.177 | 51.737 | 50.955 | 52.116 |
+| clks_swing_pct | ≥ 90 % | 92.143 | 102.79 | 106 | 93.402 | 104.47 |
+| ph0_rise_after_clk_ps | none | 107.97 | 156.54 | 22.955 | 99.02 | 43.949 |
+| ph0_fall_after_clk_ps | none | 81.685 | 134.37 | 9.123 | 65.698 | 31.066 |
+| idd_ma | none | 4.6874 | 5.4812 | 6.931 | 4.6887 | 6.9645 |
 
 ## clkgen_start
 
 | Figure | Limit | ss, wcs, 1.08 V, 85 °C | ff, bcs, 1.08 V, 85 °C | ff, bcs, 1.32 V, -40 °C | ss, bcs, 1.08 V, -40 °C | ff, wcs, 1.32 V, 85 °C |
 |---|---|---|---|---|---|---|
-| start_cycles_max | ≤ 12 cycles | 9 | 3 | 3 | 8 | 3 |
+| start_cycles_max | ≤ 12 cycles | 7 | 3 | 3 | 8 | 3 |
 
 ## comparator
 
 | Figure | Limit | ss, wcs, 1.08 V, 85 °C | ff, bcs, 1.08 V, 85 °C | ff, bcs, 1.32 V, -40 °C | ss, bcs, 1.08 V, -40 °C | ff, wcs, 1.32 V, 85 °C |
 |---|---|---|---|---|---|---|
-| offset_mv | sigma ≤ 1.3 mV over 40 samples | 0.05592 | -0.02115 | -0.005767 | 0.005767 | -0.0135 |
-| offset_swap_mv | none | -0.05592 | 0.02115 | 0.005767 | -0.005767 | 0.0135 |
+| offset_mv | sigma ≤ 1.3 mV over 40 samples | 0.055921 | -0.021151 | -0.0057669 | 0.0057669 | -0.013498 |
+| offset_swap_mv | none | -0.055921 | 0.021151 | 0.0057669 | -0.0057669 | 0.013498 |
 | decide_ok | ≥ 1 | 1 | 1 | 1 | 1 | 1 |
-| decide_ps | none | 549.6 | 377.1 | 223.1 | 505 | 265.5 |
+| decide_ps | none | 549.56 | 377.08 | 223.1 | 505.02 | 265.49 |
 
 ## Misses
 
-- trim_step (trim.step_pct, 0.15 to 0.25 %): 0.2502 at ff, bcs, 1.08 V, 85 °C
-- trim_step (trim.step_pct, 0.15 to 0.25 %): 0.29 at ff, bcs, 1.32 V, -40 °C
-- trim_step (trim.step_pct, 0.15 to 0.25 %): 0.2582 at ff, wcs, 1.32 V, 85 °C
-- smp_window (sampler_timing.window_min_ps, ≥ 180 ps): 178.6 at ss, wcs, 1.08 V, 85 °C
-- smp_edges (sampler_timing.edge_spacing_err_ps, ≤ 3 ps): 9.44 at ss, wcs, 1.08 V, 85 °C
+- trim_step (trim.step_pct, 0.15 to 0.25 %): 0.2619 at ff, bcs, 1.32 V, -40 °C
 - clk_fmax (clkgen.f_max_ghz, ≥ 5 GHz): 4 at ss, wcs, 1.08 V, 85 °C
 - clk_fmax (clkgen.f_max_ghz, ≥ 5 GHz): 4 at ss, bcs, 1.08 V, -40 °C
 

@@ -15,16 +15,17 @@ ramp.
 
 ## Results
 
-Own runs of `signoff sim signoff/livarix.toml BENCH --corner X`: the sampler_match rows with 20 seeds at
-each corner, on the circuit with the clock generator's duty loops and before the sample and hold driver
-change of `doc/notes/power-over-limit.md`, and the sampler timing rows with their 8 seeds at slow on the
-circuit with that change:
+Own runs of `signoff sim signoff/livarix.toml BENCH --corner X` on the circuit of commit 0ea3b75 (the clock
+generator's duty loops and the sample and hold drivers of the third attempt in
+`doc/notes/power-over-limit.md`): the sampler_match rows with 20 seeds at each corner, and the sampler
+timing rows with their 8 seeds at slow. Before the driver change the same 20 seeds gave a gain spread of
+1.45% at slow and 1.68% at tt, and an offset sigma of 0.26 and 0.46 slice weights.
 
 | Figure | slow | tt | Row |
 |---|---|---|---|
-| gain at +31 less +0 over the pin, sigma / mean | 1.45% | 1.68% | 1.55% at slow, 1.81% at tt (3 sigma within 25 trim codes): met |
-| trim step, every seed | 0.178 to 0.191% | 0.214 to 0.220% | 0.15 to 0.25%: met |
-| share-injection offset at +0, sigma | 0.26 slice weights | 0.46 slice weights | 0.3 (stretch) |
+| gain at +31 less +0 over the pin, sigma / mean | 1.05% | 1.42% | 1.55% at slow, 1.81% at tt (3 sigma within 25 trim codes): met |
+| trim step, every seed | 0.178 to 0.192% | 0.218 to 0.225% | 0.15 to 0.25%: met |
+| share-injection offset at +0, sigma | 0.22 slice weights | 0.32 slice weights | 0.3 (stretch): met at slow, missed at tt |
 | shortest window, every seed | 172.5 to 184.0 ps, 5 of 8 below 180 | | at least 180 ps: missed |
 | sampling edges off 250 ps, every seed | 7.3 to 19.8 ps, 8 of 8 above 3 | | at most 3 ps: missed |
 
