@@ -149,8 +149,7 @@ xsholdn shr_h shr_q vss vss sg13_lv_nmos w=0.86u l=0.13u as=0.2924p ad=0.2924p p
 xsholdp shr_h shr_q vdd vdd sg13_lv_pmos w=2.14u l=0.13u as=0.7276p ad=0.7276p ps=4.96u pd=4.96u
 
 * Every gate is four stages after its window starts: a NAND that forms the window, an inverter,
-* a NAND that gates it with its bit (or an inverter), and the driver, at fanouts of 2.5 and 3. The sample
-* and hold drivers are lighter where the edge they drive has margin at slow.
+* a NAND that gates it with its bit (or an inverter), and the driver, at fanouts of 2.5 and 3.
 
 * sample (bottom switch and s ground), ends at the sampling edge
 xsmp1pa sample_1 trk_a vdd vdd sg13_lv_pmos w=2.5u l=0.13u as=0.85p ad=0.85p ps=5.68u pd=5.68u
@@ -159,13 +158,11 @@ xsmp1na sample_1 trk_a smp1_m vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps
 xsmp1nb smp1_m shr_q vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xsmp2n sample_2 sample_1 vss vss sg13_lv_nmos w=2.51u l=0.13u as=0.8534p ad=0.8534p ps=5.7u pd=5.7u
 xsmp2p sample_2 sample_1 vdd vdd sg13_lv_pmos w=6.29u l=0.13u ng=2 as=2.139p ad=1.195p ps=13.94u pd=7.05u
-* The rise of sample only opens its window, which still has about 50 ps to spare at slow with this
-* pull-down and the pull-up below made weak. sample still rises ahead of track, by 3 ps at fast.
-xsmp3n sample_n sample_2 vss vss sg13_lv_nmos w=4.5u l=0.13u as=1.53p ad=1.53p ps=9.68u pd=9.68u
+xsmp3n sample_n sample_2 vss vss sg13_lv_nmos w=6.29u l=0.13u ng=2 as=2.139p ad=1.195p ps=13.94u pd=7.05u
 xsmp3p sample_n sample_2 vdd vdd sg13_lv_pmos w=15.71u l=0.13u ng=4 as=4.163p ad=2.985p ps=25.68u pd=17.23u
-* 44 um: 165 fF of bottom switch and wire
+* 55 um: 165 fF of bottom switch and wire at fanout 3
 xsmp4n sample sample_n vss vss sg13_lv_nmos w=15.71u l=0.13u ng=4 as=4.163p ad=2.985p ps=25.68u pd=17.23u
-xsmp4p sample sample_n vdd vdd sg13_lv_pmos w=28u l=0.13u ng=7 as=5.92p ad=5.92p ps=34.96u pd=34.96u
+xsmp4p sample sample_n vdd vdd sg13_lv_pmos w=39.29u l=0.13u ng=10 as=8.644p ad=7.465p ps=51.55u pd=43.09u
 cw_sample sample vss 20f
 
 * track (rf switches)
@@ -202,14 +199,12 @@ xhold1pb hold_1 rst_q vdd vdd sg13_lv_pmos w=7.14u l=0.13u ng=2 as=2.428p ad=1.3
 xhold1na hold_1 shr_h hold1_m vss sg13_lv_nmos w=5.71u l=0.13u as=1.941p ad=1.941p ps=12.1u pd=12.1u
 xhold1nb hold1_m rst_q vss vss sg13_lv_nmos w=5.71u l=0.13u as=1.941p ad=1.941p ps=12.1u pd=12.1u
 xhold2n hold_2 hold_1 vss vss sg13_lv_nmos w=7.14u l=0.13u ng=2 as=2.428p ad=1.357p ps=15.64u pd=7.9u
-xhold2p hold_2 hold_1 vdd vdd sg13_lv_pmos w=12u l=0.13u ng=3 as=2.88p ad=2.88p ps=17.44u pd=17.44u
-* 44 um: 62 latches and NORs, the hold driver and wire. join rises about as before, because hold
-* below is lighter. The pull-up only ends join, after transfer has opened.
-xhold3n hold_n hold_2 vss vss sg13_lv_nmos w=14u l=0.13u ng=3 as=3.36p ad=3.36p ps=20.11u pd=20.11u
-xhold3p hold_n hold_2 vdd vdd sg13_lv_pmos w=30u l=0.13u ng=8 as=6.825p ad=5.7p ps=41.14u pd=33.04u
-* 24 um: the balance device turns on well ahead of transfer and off after it, so its edges may be slow
-xhold4n hold hold_n vss vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-xhold4p hold hold_n vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+xhold2p hold_2 hold_1 vdd vdd sg13_lv_pmos w=17.86u l=0.13u ng=4 as=4.733p ad=3.393p ps=28.91u pd=19.38u
+* 62 um: 62 latches and NORs, the hold driver and wire, 185 fF
+xhold3n hold_n hold_2 vss vss sg13_lv_nmos w=17.71u l=0.13u ng=4 as=4.693p ad=3.365p ps=28.68u pd=19.23u
+xhold3p hold_n hold_2 vdd vdd sg13_lv_pmos w=44.29u l=0.13u ng=11 as=9.019p ad=9.019p ps=52.8u pd=52.8u
+xhold4n hold hold_n vss vss sg13_lv_nmos w=12u l=0.13u ng=3 as=2.88p ad=2.88p ps=17.44u pd=17.44u
+xhold4p hold hold_n vdd vdd sg13_lv_pmos w=30u l=0.13u ng=8 as=6.825p ad=5.7p ps=41.14u pd=33.04u
 cw_hold hold vss 15f
 cw_hold_n hold_n vss 30f
 

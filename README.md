@@ -78,7 +78,8 @@ The rows of the specification that wait for the numpy model (quantization spur, 
 spurs and their yield, model agreement), the calibration search, and the stock OpenROAD flow of the logic are
 not built yet. The block benches at the crossed corners of the supply and temperature ranges, with the
 passives crossed against the MOS corner, are recorded in `doc/crossings.md` (`make crossings` on commit
-0ea3b75, 25 runs in 37 minutes). Every bench meets its rows there except the divider, which reaches 4 GHz
+0ea3b75, 25 runs in 37 minutes, with lighter sample and hold drivers that were taken back afterwards for
+the trim step at fast, `doc/notes/power-over-limit.md`). Every bench meets its rows there except the divider, which reaches 4 GHz
 against 5 at both ss crossings as at slow, and the trim step, 0.2619 % at (ff, bcs, 1.32 V, -40 °C) against
 0.25 %; both stand in `signoff/pending`.
 

@@ -59,8 +59,8 @@ sampler's local clock buffer and the inverted-clock gates of its four pulse stag
 ## Results
 
 Own runs of `signoff sim signoff/livarix.toml BENCH --corner X` (schematic, stage 6 pmos 12 um; the
-sampler timing rows with `--samples 0` and with the sample and hold drivers of the third attempt in
-`doc/notes/power-over-limit.md`; the former chain in brackets, from the CI run of 515764d):
+sampler timing rows on the committed sample and hold drivers; the former chain in brackets, from the CI
+run of 515764d):
 
 | Figure | Limit | tt | slow | fast |
 |---|---|---|---|---|
@@ -74,13 +74,14 @@ sampler timing rows with `--samples 0` and with the sample and hold drivers of t
 | f_max_ghz | ≥ 5 | 6 | 4 | 7 |
 | start_cycles_max | ≤ 12 | 3 | 8 | 3 |
 | idd_ma | | 5.96 | 4.73 | 6.98 |
-| window_min_ps (sampler timing) | ≥ 180 | 214.0 (213.97) | 182.9 (183.4) | 219.3 (219.13) |
-| edge_spacing_err_ps (sampler timing) | ≤ 3 | 0.015 (0.018) | 1.60 (2.15) | 0.031 (0.036) |
+| window_min_ps (sampler timing) | ≥ 180 | 214.0 (213.97) | 182.7 (183.4) | 219.3 (219.13) |
+| edge_spacing_err_ps (sampler timing) | ≤ 3 | 0.015 (0.018) | 1.62 (2.15) | 0.03 (0.036) |
 
-At (ss, 1.08 V, 85 °C) (`--at temp=85`) the sampler timing bench reads a shortest window of 183.7 ps and
-edges 1.63 ps off (184.2 and 2.05 before).
+At (ss, 1.08 V, 85 °C) (`--at temp=85`) the sampler timing bench reads a shortest window of 183.5 ps and
+edges 1.59 ps off (184.2 and 2.05 before).
 
 Under mismatch, the sampler timing rows' 8 seeds at slow (`signoff sim signoff/livarix.toml sampler_timing
---corner slow`) kept every window of the four samplers in every seed, so clks and the local clocks swung in
+--corner slow`, on the third power attempt's drivers, since taken back) kept every window of the four
+samplers in every seed, so clks and the local clocks swung in
 all of them; their duty was not read there. The windows and sampling edges that those rows still miss come
 from the latches and the nine-gate sampling path, not from clks (`doc/notes/sampler-mismatch.md`).

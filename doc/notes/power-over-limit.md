@@ -44,7 +44,7 @@ for the four samplers against 25.46 mW: 0.17 mW less in the sample drivers and 0
 drivers. Larger steps failed. A weaker track driver made both falls faster, so sample_lead fell to 13.3 ps
 at fast (15 ps row). A 20 um sample pull-up left a 191 ps sample window at tt, with sample rising 23 ps
 after track. Smaller set gates in the window latches saved 0.43 mW but raised the edge spacing error at
-slow from 2.97 to 4.54 ps. The change was kept, with the timing rows below (own runs of `signoff sim
+slow from 2.97 to 4.54 ps. The change gave the timing rows below (own runs of `signoff sim
 signoff/livarix.toml sampler_timing --corner X --samples 0`, the last with `--at temp=85`, together with the
 clock generator's duty loops of `doc/notes/clkgen-clks-mismatch.md`):
 
@@ -63,10 +63,18 @@ dBc on the same circuit before the driver change. The RF pair's supply currents 
 harmonics of the 32 ns table period at LO 7 (0.47, 0.22 and 0.15 mV at bins 1, 3 and 5 beside 3.4 mV at
 bin 7): the LO 7 table's second half is the first half negated, so any offset that is an odd function of
 the coefficient, and differs between the four samplers, lands on these bins. The fixed tone at LO 59 was
--24.2 dBc at slow before the duty loops, so its row was missed either way and stays pending; the change
-was kept for the 0.46 dB of slow gain margin. The fixed tone is followed in
+-24.2 dBc at slow before the duty loops, so its row was missed either way. The fixed tone is followed in
 `doc/notes/share-injection-offset.md`.
 
-The row stays pending near 38 mW. What remains in the samplers mostly charges the switch gates, the
+The change was taken back. The CI run of commit 303cdf2, which held it, read 38.28 mW at tt (clkgen 6.89,
+samplers with output and comparator 25.28, logic 6.11), and a trim step of 0.2585 % at fast against the
+0.25 % limit. Own runs of `signoff sim signoff/livarix.toml trim --corner fast` on that commit with one
+driver group at a time taken back read 0.2495 % with both former groups, 0.2585 % with the new sample
+driver alone and 0.2506 % with the new hold driver alone. The lighter sample driver raises V(s) - V(b) at
++31 by 5 % at fast (76.8 against 72.9 mV) and the trim range by more, so the mean step rises by 3.6 %.
+The trim step at fast had only 0.0005 % of margin before, so the trim bits, not the drivers, are what
+must move (`doc/notes/trim-step-drawn-array.md`); until they do, the former drivers stand.
+
+The row stays pending near 39 mW. What remains in the samplers mostly charges the switch gates, the
 balance device and the 4 GHz clock parts (local buffer 3.05 mW and pulse stages 2.53 mW for the four
-samplers), so the drivers have little left to give. Three attempts are now recorded.
+samplers), so the drivers have little left to give. Three attempts are now recorded; the third is taken back.

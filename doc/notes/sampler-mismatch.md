@@ -18,8 +18,12 @@ ramp.
 Own runs of `signoff sim signoff/livarix.toml BENCH --corner X` on the circuit of commit 0ea3b75 (the clock
 generator's duty loops and the sample and hold drivers of the third attempt in
 `doc/notes/power-over-limit.md`): the sampler_match rows with 20 seeds at each corner, and the sampler
-timing rows with their 8 seeds at slow. Before the driver change the same 20 seeds gave a gain spread of
-1.45% at slow and 1.68% at tt, and an offset sigma of 0.26 and 0.46 slice weights.
+timing rows with their 8 seeds at slow. Those drivers were taken back for the trim step at fast. On the
+former drivers, which the circuit now has, the same 20 seeds gave a gain spread of 1.45% at slow and 1.68%
+at tt, trim steps of 0.178 to 0.191% and 0.214 to 0.220%, and an offset sigma of 0.26 and 0.46 slice
+weights; the first six seeds of a 10-seed sampler timing run at slow through a configuration outside the
+repository gave shortest windows of 180.3, 173.3, 172.3, 177.9, 175.2 and 175.2 ps and sampling edges
+13.9, 14.8, 19.4, 15.5, 8.1 and 8.9 ps off 250 ps.
 
 | Figure | slow | tt | Row |
 |---|---|---|---|

@@ -34,12 +34,31 @@ than the trim bench's offset of a slice weight or less explains, above all at sl
 yet. The next runs should save V(s) - V(b) of all four samplers in the whole circuit at slow, and check that
 the lanes' bits are settled at each sampler's hold edge, which the retimed windows moved later than before.
 
-With the 5 ps step, the samplers' rebalanced local clock, the clock generator's duty loops and the third
-power attempt's sample and hold drivers, the mixer at slow reads -23.3 dBc at LO 59 and -23.4 dBc at LO 7
-(own run of `signoff sim signoff/livarix.toml mixer --corner slow`; -33.1 and -37.4 dBc before the driver
-change). The half sum of the RF pair at LO 7 holds 0.47, 0.22 and 0.15 mV at bins 1, 3 and 5 of the 32 ns
+With the 5 ps step, the samplers' rebalanced local clock and the clock generator's duty loops, the mixer
+at slow read -33.1 dBc at LO 59 and -37.4 dBc at LO 7 (own run of `signoff sim signoff/livarix.toml mixer
+--corner slow`). With the third power attempt's sample and hold drivers (commit 0ea3b75, since taken back,
+`doc/notes/power-over-limit.md`) it read -23.3 and -23.4 dBc; the CI run of 303cdf2 on those drivers read
+-46.9 dBc at tt and -33.4 dBc at fast at LO 59. The runs below were made on those drivers. The half sum of the RF pair at LO 7 holds 0.47, 0.22 and 0.15 mV at bins 1, 3 and 5 of the 32 ns
 table period, against 3.4 mV at bin 7. A sign-following offset equal in the four samplers would put 0.0035
 of the bin 7 part on bin 1, not 0.14. Since the LO 7 table's second half is the first half negated, an
 offset that is an odd function of the coefficient and differs between samplers puts energy on every odd
-bin, so the offset differs between the four samplers at slow, or depends on more than the sign. Saving
-V(s) - V(b) of all four samplers at slow remains the next run.
+bin, so the offset differs between the four samplers at slow, or depends on more than the sign.
+
+A copy of the LO 7 deck that `signoff sim signoff/livarix.toml mixer --corner slow` wrote, with the RF source
+at 0 V, ran 30 ns with V(s) - V(b) and the hold gate of each sampler saved. V(s) - V(b) 20 ps before the
+hold gate falls, over the 20 holds of each sampler after 10 ns, fitted as a + b times the magnitude + d times
+the sign bit (the entries placed by matching the sign bit to the LO 7 table, which agreed in every hold):
+
+| Sampler | a (mV) | b (mV a slice) | d (mV) | residual sigma (mV) |
+|---|---|---|---|---|
+| 0 | -2.94 | -0.688 | 0.80 | 1.35 |
+| 1 | -2.26 | -0.818 | 1.44 | 3.24 |
+| 2 | -10.73 | -0.484 | -0.25 | 5.21 |
+| 3 | -2.26 | -0.769 | -0.56 | 2.48 |
+
+Most of the offset grows with the number of slices in use, so it follows the coefficient and lands on the LO
+bin, not on the IF. The part that does not, a, is four times larger in sampler 2 than in the others, and
+sampler 2 also leaves the largest residual. A fixed offset that differs between samplers moves part of the
+sign pattern's 23rd and 25th harmonics onto bin 1 through the four-sampler period. Why sampler 2 differs,
+with the same netlist as the others and only its phases rotated, is not found yet; its share and hold
+edges against its neighbours' transfers are the next thing to read.
