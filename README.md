@@ -21,58 +21,64 @@ ph[k+1], transfers it to the output through a sign swap in ph[k+2], and resets i
 C_S / (C_S + C_SH + C_P), and a 6-bit binary trim on C_SH equalises the four samplers.
 
 The clock generator sends each sampler the four phases and a 4 GHz clock, clks, whose edges it places midway
-between the phase edges at every corner. Each sampler retimes the phases on its own copy of clks with
+between the phase edges at every corner. Two stages of the clks chain take their bias through a resistor
+from three stages on, so that the chain holds its duty near 50 % under transistor mismatch
+(`doc/notes/clkgen-clks-mismatch.md`). Each sampler retimes the phases on its own copy of clks with
 clocked pulse stages that set and reset static latches, and every switch window runs from one clock edge to
 the next through drivers of equal depth. The sampling instant, the fall of the bottom switch, is therefore a
 clks edge in all four samplers, and no window is carried as a pulse through a chain.
 
 ## Results
 
-Figures come from one whole run of `.ci/run` in a fresh clone of commit 16285b8 on a machine shared with
-other simulations (the CI run), unless a row says otherwise. Whole-circuit and sampler figures use the
-extracted slice array with the other blocks as schematics with junction areas and estimated wire loads. The
-corners are tt (1.2 V, 27 °C), slow (ss, 1.08 V, -40 °C) and fast (ff, 1.32 V, 85 °C). Rows marked pending
-are listed with their reasons in `signoff/pending`, which CI prints.
+Figures come from one whole run of `.ci/run` in a fresh clone of commit 09094b9 (the CI run, 85 minutes
+on eight cores). Whole-circuit and sampler figures use the extracted slice
+array with the other blocks as schematics with junction areas and estimated wire loads. The corners are tt
+(1.2 V, 27 °C), slow (ss, 1.08 V, -40 °C) and fast (ff, 1.32 V, 85 °C). Rows marked pending are listed with
+their reasons in `signoff/pending`, which CI prints.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
-| Conversion gain, LO 7 (cg_7_db) | -12 to -7 dB | -7.97 | -11.71 ¹ | -8.19 | met |
-| Gain at LO 59 | | -8.58 | -11.63 ¹ | -8.75 | |
-| Flatness, LO 59 less LO 7 (cg_flat_db) | ±1.5 dB | -0.61 | 0.08 ¹ | -0.56 | met |
-| Fixed tone on the IF, LO 59, 25 mV on the pin (fixed_tone_59_dbc) | ≤ -40 dBc | -25.8 | -24.2 ¹ | -24.6 | pending |
-| Fixed tone on the IF, LO 7 | | -51.3 | -47.8 ¹ | -68.5 | |
-| Power (power_mw) | ≤ 30 mW at tt | 39.11 | 30.62 ¹ | 48.63 | pending |
-| of which clkgen, samplers with output and comparator, logic | | 6.92, 26.08, 6.11 | 4.98, 19.53, 6.11 ¹ | | |
-| S11, 0.0625 to 1.906 GHz (s11_max_db) | ≤ -8 dB | -7.73 ² | -8.96 | -7.87 | pending |
-| Trim step (step_pct); tt and slow from own runs on the committed array before the clock buffer change | 0.15 to 0.25 % | 0.2175 | 0.1888 | 0.2495 ² | met |
-| Shortest switch window, any sampler (window_min_ps) | ≥ 180 ps | 213.97 ² | 183.4 ² | 219.13 ² | met |
-| Slice share switches with the C_SH switch (share_join_ps) | ≥ 150 ps | 207.81 ² | 182.60 ² | 218.19 ² | met |
-| Bottom switch ahead of the rf switches (sample_lead_ps) | ≥ 15 ps | 23.34 ² | 40.47 ² | 16.68 ² | met |
-| Transfer below 20% before reset above 20% (transfer_reset_gap_ps) | ≥ 0 ps | 20.07 ² | 43.96 ² | 12.83 ² | met |
-| Sampling edges off 250 ps (edge_spacing_err_ps) | ≤ 3 ps | 0.02 ² | 2.15 ² | 0.04 ² | met |
+| Conversion gain, LO 7 (cg_7_db) | -12 to -7 dB | -7.86 | -11.70 | -8.17 | met |
+| Gain at LO 59 | | -8.48 | -11.59 | -8.72 | |
+| Flatness, LO 59 less LO 7 (cg_flat_db) | ±1.5 dB | -0.62 | 0.12 | -0.55 | met |
+| Fixed tone on the IF, LO 59, 25 mV on the pin (fixed_tone_59_dbc) | ≤ -40 dBc | -26.1 | -33.1 | -24.9 | pending |
+| Fixed tone on the IF, LO 7 | | -54.4 | -37.4 | -53.0 | |
+| Power (power_mw) | ≤ 30 mW at tt | 39.02 | 30.45 | 48.46 | pending |
+| of which clkgen, samplers with output and comparator, logic | | 6.89, 26.01, 6.11 | 4.88, 19.46, 6.11 | 8.91, 33.45, 6.11 | |
+| S11, 0.0625 to 1.906 GHz (s11_max_db) | ≤ -8 dB | -7.72 | -8.30 | -7.86 | pending |
+| Trim step (step_pct) | 0.15 to 0.25 % | 0.2174 | 0.1860 | 0.2495 | met |
+| Shortest switch window, any sampler (window_min_ps) | ≥ 180 ps | 213.98 | 182.74 | 219.28 | met |
+| Slice share switches with the C_SH switch (share_join_ps) | ≥ 150 ps | 207.78 | 184.64 | 218.28 | met |
+| Bottom switch ahead of the rf switches (sample_lead_ps) | ≥ 15 ps | 23.33 | 40.43 | 16.71 | met |
+| Transfer below 20% before reset above 20% (transfer_reset_gap_ps) | ≥ 0 ps | 20.12 | 44.38 | 12.95 | met |
+| Sampling edges off 250 ps (edge_spacing_err_ps) | ≤ 3 ps | 0.015 | 1.617 | 0.030 | met |
 | Divider f_max (f_max_ghz) | ≥ 5 GHz | 6 | 4 | 7 | pending at slow |
-| Track window at the clkgen pins (track_ps) | 150 to 240 ps | 221.7 | 191.3 | 234.8 | met |
-| Phase non-overlap (nonoverlap_ps) | ≥ 10 ps | 23.2 | 31.3 | 12.8 | met |
-| Phase edges after clks | 70 to 180 ps | 107 to 136 | 104 to 163 | 118 to 133 | met |
+| Track window at the clkgen pins (track_ps) | 150 to 240 ps | 222.0 | 190.0 | 235.2 | met |
+| Phase non-overlap (nonoverlap_ps) | ≥ 10 ps | 23.1 | 33.3 | 12.4 | met |
+| Phase edges after clks | 70 to 180 ps | 105 to 133 | 92 to 151 | 123 to 138 | met |
+| clks duty (clks_duty_pct) | 45 to 55 % | 52.2 | 49.8 | 51.9 | met |
 | Divider start from any ring state (start_cycles_max) | ≤ 12 cycles | 3 | 8 | 3 | met |
-| Comparator offset σ over 40 seeds (offset_mv) | ≤ 1.3 mV | 1.11 | 1.01 | | met |
+| Comparator offset σ over 40 seeds (offset_mv) | ≤ 1.3 mV | 1.12 | 1.02 | | met |
 | Comparator decides ±1 mV in both orders (decide_ok) | 1 | 1 | 1 | 1 | met |
 | Slice array: DRC errors, LVS | 0, match | 0, match | | | met (`signoff/slice_array.toml`) |
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | met (Icarus) |
 
-¹ Own run of `signoff sim signoff/livarix.toml mixer --corner slow` on the circuit of commit 515764d, with the
-5 ps step. The earlier slow figures (cg_7 -9.86 dB in the CI run of 16285b8, -15.0 dB in that of f589d7c) came
-from a 20 ps step, at which the samplers' 4 GHz clock lost windows at slow (`doc/notes/mixer-time-step.md`).
-² Own runs of `signoff sim` on the circuit of commit 515764d (sampler timing at all three corners, S11 at tt
-with the 5 ps step, trim at fast). The other tt and fast mixer and S11 figures are from the 20 ps step of the
-CI run of 16285b8.
+Mismatch rows of the project's own, with fixed seeds (`signoff/livarix.toml`; per-seed figures and causes
+in `doc/notes/sampler-mismatch.md`):
+
+| Row | Limit | tt | slow | Status |
+|---|---|---|---|---|
+| Sampler gain at +31, σ / mean over 20 seeds (smp_gain_spread) | ≤ 1.81 % at tt, ≤ 1.55 % at slow | 1.68 % | 1.45 % | met |
+| Trim step in every seed (smp_trim_step_mc) | 0.15 to 0.25 % | 0.214 to 0.220 | 0.178 to 0.191 | met |
+| Share-injection offset at +0, σ in slice weights (smp_offset_spread) | ≤ 0.3, stretch | 0.46 | 0.26 | stretch: met at slow, missed at tt |
+| Shortest window in every seed, 8 seeds (smp_window_mc) | ≥ 180 ps | | 172.3 to 183.9 ps | pending |
+| Sampling edges off 250 ps in every seed, 8 seeds (smp_skew_mc) | ≤ 3 ps | | 6.9 to 19.4 ps | pending |
 
 The power figure adds the transistors' supply power over the measured LUT period (clkgen on its own supply
 pin) to the logic's power from OpenSTA on the Yosys netlist at the activity of the LO 7 sequence, which is
 the same at every corner. Conversion gain is half the difference of two runs with the RF phase inverted over
-the pin's component at the RF tone, and the fixed tone is half their sum on the IF bin. The CI run of 16285b8
-drew the trim bits at 2.14 fF a code; the committed array has 1.65 fF a code above the LSB, which the runs
-marked ¹ and ² include.
+the pin's component at the RF tone, and the fixed tone is half their sum on the IF bin. Whole-circuit runs
+take a 5 ps step; a 20 ps step lost sampler windows at slow (`doc/notes/mixer-time-step.md`).
 
 The rows of the specification that wait for the numpy model (quantization spur, noise figure, interleaving
 spurs and their yield, model agreement), the calibration search, and the stock OpenROAD flow of the logic are
@@ -140,7 +146,8 @@ The whole circuit now holds 2587 MOS: 603 in each sampler, 131 in the clock gene
 and 2 join switches. The mixer bench simulates 54 ns in four processes per corner (LO 7 and LO 59, each with
 the RF phase inverted), with a largest time step of 5 ps and one thread each: about 35 CPU seconds per
 simulated ns at slow (`doc/notes/mixer-time-step.md`; a 20 ps step lost sampler windows at slow). The S11
-bench simulates 41 ns in one process per corner.
+bench simulates 41 ns in one process per corner. The CI run took 85 minutes on eight cores, against the
+45 minutes aimed at: its 12 mixer and 3 S11 processes hold most of it, and they are not shortened yet.
 
 ## Design notes
 

@@ -38,7 +38,10 @@ With the 5 ps step, the samplers' rebalanced local clock and the clock generator
 at slow read -33.1 dBc at LO 59 and -37.4 dBc at LO 7 (own run of `signoff sim signoff/livarix.toml mixer
 --corner slow`). With the third power attempt's sample and hold drivers (commit 0ea3b75, since taken back,
 `doc/notes/power-over-limit.md`) it read -23.3 and -23.4 dBc; the CI run of 303cdf2 on those drivers read
--46.9 dBc at tt and -33.4 dBc at fast at LO 59. The runs below were made on those drivers. The half sum of the RF pair at LO 7 holds 0.47, 0.22 and 0.15 mV at bins 1, 3 and 5 of the 32 ns
+-46.9 dBc at tt and -33.4 dBc at fast at LO 59, against -26.1 and -24.9 dBc in the CI run of 09094b9 on the
+committed drivers. The strength of the sample and hold drivers thus moves the fixed tone by 8 to 21 dB,
+in opposite directions at slow and at tt, which points at the edges of the bottom and C_SH switches rather
+than at the share switches alone; the two groups were not run apart for the fixed tone. The runs below were made on the lighter drivers. The half sum of the RF pair at LO 7 holds 0.47, 0.22 and 0.15 mV at bins 1, 3 and 5 of the 32 ns
 table period, against 3.4 mV at bin 7. A sign-following offset equal in the four samplers would put 0.0035
 of the bin 7 part on bin 1, not 0.14. Since the LO 7 table's second half is the first half negated, an
 offset that is an odd function of the coefficient and differs between samplers puts energy on every odd

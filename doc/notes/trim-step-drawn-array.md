@@ -12,3 +12,13 @@ Fix: bits 1 to 5 were cut to 2^j times 1.65 fF, leaving the LSB at 2.14 fF. The 
 0.1888 and 0.2494% at tt, slow and fast (`signoff sim signoff/livarix.toml trim --corner C` on the drawn
 array), and the LSB is 0.3 of a step large. The fast corner has little margin left, and the ff crossings were
 not rerun with these bits.
+
+The crossings then read 0.2605 % at (ff, bcs, 1.32 V, -40 °C) (`bench/crossings.py --only trim`, own run on
+515764d), and lighter sample drivers raised the fast corner to 0.2585 % (CI run of 303cdf2, taken back,
+`doc/notes/power-over-limit.md`). Over the corners, the crossings and the mismatch seeds the step spans
+0.178 % (slow, a mismatch seed) to 0.2605 % (the ff crossing), a ratio of 1.46 against the 1.67 that the
+limits allow, so the range fits only if it is centred. Scaling every step by 0.92 would give 0.164 to
+0.240 %, 0.014 and 0.010 % inside the limits. With the LSB held at the kit's smallest MIM, that means bits 1
+to 5 at 2^j times about 1.52 fF and an LSB 1.4 steps large; an LSB of two smallest MIMs in series (about
+1.07 fF with the middle node's parasitic to add) would keep it near one step. Not drawn yet: the array must
+then pass DRC and LVS again and the trim bench be run at every corner and crossing.
