@@ -31,8 +31,9 @@ clks edge in all four samplers, and no window is carried as a pulse through a ch
 ## Results
 
 Figures come from one whole run of `.ci/run` in a fresh clone of commit 09094b9 (the CI run, 85 minutes
-on eight cores). Whole-circuit and sampler figures use the extracted slice
-array with the other blocks as schematics with junction areas and estimated wire loads. The corners are tt
+on eight cores). The mixer, S11, trim, sampler timing and sampler mismatch figures use the
+extracted slice array with the other blocks as schematics with junction areas and estimated wire loads; the
+clock generator and comparator figures are schematic only, and the logic rows are RTL in Icarus. The corners are tt
 (1.2 V, 27 °C), slow (ss, 1.08 V, -40 °C) and fast (ff, 1.32 V, 85 °C). Rows marked pending are listed with
 their reasons in `signoff/pending`, which CI prints.
 
@@ -144,8 +145,8 @@ in `signoff/pending`, the verdict is SIGNOFF OPEN. CI (`.ci/run`) checks the too
 
 The whole circuit now holds 2587 MOS: 603 in each sampler, 131 in the clock generator, 42 in the comparator
 and 2 join switches. The mixer bench simulates 54 ns in four processes per corner (LO 7 and LO 59, each with
-the RF phase inverted), with a largest time step of 5 ps and one thread each: about 35 CPU seconds per
-simulated ns at slow (`doc/notes/mixer-time-step.md`; a 20 ps step lost sampler windows at slow). The S11
+the RF phase inverted), with a largest time step of 5 ps and one thread each: 33.8 to 35.3 CPU seconds per
+simulated ns over the three corners in the CI run (`doc/notes/mixer-time-step.md`; a 20 ps step lost sampler windows at slow). The S11
 bench simulates 41 ns in one process per corner. The CI run took 85 minutes on eight cores, against the
 45 minutes aimed at: its 12 mixer and 3 S11 processes hold most of it, and they are not shortened yet.
 
