@@ -83,14 +83,14 @@ xdummy4_15 d4 b cap_cmim w=4.45u l=4.45u
 xcsh sh b cap_cmim w=3.17u l=3.17u
 
 * binary trim
-* sides solved with the perimeter term so that bits 1 to 5 are 2^j times 1.65 fF. The LSB is the kit's
-* smallest MIM (1.3 um2, 2.14 fF), 0.3 of a step large, and drawn wiring adds about 6% to the mean step,
-* which leaves the step inside its row at fast.
+* sides solved with the perimeter term so that bits 1 to 5 are 2^j times 1.47 fF. The LSB is the kit's
+* smallest MIM (1.3 um2, 2.14 fF), 0.46 of a step large. The unit centres the mean step, drawn wiring
+* included, between its limits over the corners, the crossings and the mismatch seeds.
 xtrim0 tr0 b cap_cmim w=1.145u l=1.145u
-xtrim1 tr1 b cap_cmim w=1.43u l=1.43u
-xtrim2 tr2 b cap_cmim w=2.045u l=2.045u
-xtrim3 tr3 b cap_cmim w=2.915u l=2.915u
-xtrim4 tr4 b cap_cmim w=4.145u l=4.145u
-xtrim5 tr5 b cap_cmim w=5.88u l=5.88u
+xtrim1 tr1 b cap_cmim w=1.35u l=1.35u
+xtrim2 tr2 b cap_cmim w=1.925u l=1.925u
+xtrim3 tr3 b cap_cmim w=2.745u l=2.745u
+xtrim4 tr4 b cap_cmim w=3.905u l=3.905u
+xtrim5 tr5 b cap_cmim w=5.545u l=5.545u
 
 .ends slice_array

@@ -22,3 +22,17 @@ limits allow, so the range fits only if it is centred. Scaling every step by 0.9
 to 5 at 2^j times about 1.52 fF and an LSB 1.4 steps large; an LSB of two smallest MIMs in series (about
 1.07 fF with the middle node's parasitic to add) would keep it near one step. Not drawn yet: the array must
 then pass DRC and LVS again and the trim bench be run at every corner and crossing.
+
+Second fix: bits 1 to 5 are now 2^j times 1.47 fF, with the LSB still at 2.14 fF (1.46 steps). The mean
+step fell by only 5 to 6%, since the drawn wiring and the trim switches' own capacitance do not scale with
+the bits (at fast about 0.138 % of the 0.2495 % stays whatever the unit). Own runs on the drawn array,
+`signoff sim signoff/livarix.toml trim --corner C`: 0.2054, 0.1756 and 0.2373 % at tt, slow and fast.
+`bench/crossings.py --only trim` gave 0.1704, 0.2091, 0.2484, 0.1918 and 0.2125 % at (ss, wcs, 1.08 V,
+85 °C), (ff, bcs, 1.08 V, 85 °C), (ff, bcs, 1.32 V, -40 °C), (ss, bcs, 1.08 V, -40 °C) and (ff, wcs,
+1.32 V, 85 °C), every one inside its row. The 20 mismatch seeds of `sampler_match` at slow gave steps of
+0.1686 to 0.1803 % and a gain spread of 1.450 % (sigma over mean).
+
+The unit has little room either way. Above about 1.49 fF the (ff, bcs, 1.32 V, -40 °C) crossing leaves
+its row. Below about 1.43 fF the slow corner's step falls under 3 x 1.45 / 25 = 0.174 %, and 25 trim codes
+no longer cover three sigma of the samplers' gain spread. The gain spread rows now take their limits from
+these steps (0.0146 at slow, 0.0171 at tt).
