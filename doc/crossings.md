@@ -12,7 +12,7 @@ the script writes in the same form, with the passives' corner crossed against th
 cells that `signoff sim` wrote for that bench. In every run slice_array is the netlist that signoff sim extracts from its layout, as in sign-off.
 Each run is one nominal run without mismatch.
 
-The 25 runs, at most 2 at a time, took 37.0 minutes, and started from commit 0ea3b75.
+The 25 runs, at most 2 at a time, took 43.5 minutes, and started from commit 76b83e5.
 Each figure is judged against every row of `signoff/livarix.toml` and its included limits that
 names it, and a missed row is marked in its cell. The comparator's offset row is a sigma over
 mismatch samples, so it is not judged here, and `offset_mv` is the offset without mismatch. The runs
@@ -22,23 +22,23 @@ are kept in `build/crossings/`.
 
 | Figure | Limit | ss, wcs, 1.08 V, 85 °C | ff, bcs, 1.08 V, 85 °C | ff, bcs, 1.32 V, -40 °C | ss, bcs, 1.08 V, -40 °C | ff, wcs, 1.32 V, 85 °C |
 |---|---|---|---|---|---|---|
-| step_pct | 0.15 to 0.25 % | 0.1788 | 0.2244 | 0.2619 missed | 0.2004 | 0.2327 |
-| weight_err_lsb | none | 0.8905 | 0.1175 | 0.2859 | 1.1355 | 0.2545 |
-| vsb_zero | none | -0.0028235 | -0.00013139 | 0.00073918 | -0.0033879 | 0.00071287 |
-| vsb_pos31 | none | 0.097401 | 0.085551 | 0.080308 | 0.093859 | 0.086721 |
+| step_pct | 0.15 to 0.25 % | 0.1704 | 0.2091 | 0.2484 | 0.1918 | 0.2125 |
+| weight_err_lsb | none | 0.8141 | 0.3902 | 1.0641 | 1.3357 | 1.168 |
+| vsb_zero | none | -0.0025014 | 0.0010312 | 0.0026268 | -0.002974 | 0.0032068 |
+| vsb_pos31 | none | 0.094334 | 0.081337 | 0.075041 | 0.089976 | 0.083546 |
 
 ## sampler_timing
 
 | Figure | Limit | ss, wcs, 1.08 V, 85 °C | ff, bcs, 1.08 V, 85 °C | ff, bcs, 1.32 V, -40 °C | ss, bcs, 1.08 V, -40 °C | ff, wcs, 1.32 V, 85 °C |
 |---|---|---|---|---|---|---|
-| window_min_ps | ≥ 180 ps, every sample ≥ 180 ps over 8 samples | 183.73 | 205.53 | 222.86 | 182.88 | 219.26 |
-| share_join_ps | ≥ 150 ps | 181.16 | 206.67 | 220.15 | 183.41 | 217.92 |
-| sample_lead_ps | ≥ 15 ps | 53.544 | 34.774 | 22.394 | 54.44 | 23.929 |
-| transfer_reset_gap_ps | ≥ 0 ps | 40.377 | 21.677 | 13.174 | 43.691 | 12.531 |
-| edge_spacing_err_ps | ≤ 3 ps, every sample ≤ 3 ps over 8 samples | 1.627 | 0.033 | 0.023 | 1.71 | 0.033 |
-| track_join_gap_ps | none | 29.15 | 14.618 | 10.517 | 27.743 | 10.771 |
-| reset_track_gap_ps | none | 46.755 | 16.53 | 9.704 | 46.885 | 9.375 |
-| share_transfer_gap_ps | none | 3.025 | 4.688 | 2.785 | 2.7 | 3.702 |
+| window_min_ps | ≥ 180 ps, every sample ≥ 180 ps over 8 samples | 183.5 | 205.49 | 222.89 | 182.69 | 219.21 |
+| share_join_ps | ≥ 150 ps | 182.61 | 206.87 | 220.47 | 184.74 | 218.24 |
+| sample_lead_ps | ≥ 15 ps | 38.855 | 25.125 | 15.848 | 40.479 | 16.722 |
+| transfer_reset_gap_ps | ≥ 0 ps | 40.944 | 22.195 | 13.529 | 44.144 | 12.947 |
+| edge_spacing_err_ps | ≤ 3 ps, every sample ≤ 3 ps over 8 samples | 1.59 | 0.03 | 0.018 | 1.672 | 0.034 |
+| track_join_gap_ps | none | 27.487 | 14.319 | 10.112 | 26.25 | 10.343 |
+| reset_track_gap_ps | none | 46.022 | 15.835 | 9.192 | 46.163 | 8.941 |
+| share_transfer_gap_ps | none | 3.268 | 4.639 | 2.728 | 2.896 | 3.679 |
 
 ## clkgen
 
@@ -73,7 +73,6 @@ are kept in `build/crossings/`.
 
 ## Misses
 
-- trim_step (trim.step_pct, 0.15 to 0.25 %): 0.2619 at ff, bcs, 1.32 V, -40 °C
 - clk_fmax (clkgen.f_max_ghz, ≥ 5 GHz): 4 at ss, wcs, 1.08 V, 85 °C
 - clk_fmax (clkgen.f_max_ghz, ≥ 5 GHz): 4 at ss, bcs, 1.08 V, -40 °C
 
