@@ -58,3 +58,25 @@ input, with the latch only arming it) is the fix that the plan names. It is not 
 The windows narrow by up to 8 ps under mismatch at slow because each is bounded by two latch edges whose
 gates carry independent mismatch. The gain spread comes from transistor mismatch; capacitor mismatch alone
 moved it by 0.02%.
+
+## Short sampling path, first attempt
+
+A bottom switch on a short clocked path cannot be combined with the latch chain that times the other
+groups. The latch chain puts the sampling edge 356 ps after clks at fast and 482 ps at tt (about 700 ps at
+slow by the nine gates' delay), while a dynamic stage on ck_e puts it 130 to 250 ps after clks. The C_SH
+and slice share switches close a few tens of picoseconds after the rf switches open, so no choice of clock
+edge keeps the sample and track windows above 180 ps and the slice share switches after the track end over
+a spread of 350 ps.
+
+The first attempt therefore timed every group from the clock. Each pulse stage exported its x node, and
+each group had a dynamic window node that the pulse of its first edge set and that a stack of ck_e and the
+x of its last edge cleared, held between edges by a weak inverter. The bottom switch was five gates from
+clks instead of eleven, with both local clock stages doubled. `signoff sim signoff/livarix.toml
+sampler_timing --samples 0` on a copy gave a shortest window of 189.4 and 206.5 ps, a share join of 170.7
+and 203.4 ps, a sample lead of 39.4 and 22.7 ps, a transfer to reset gap of 11.2 and 2.6 ps and sampling
+edges 0.17 and 0.05 ps off at tt and fast. At slow no edge was found: the x nodes reached only 0.5 to 0.7 V
+of 1.08 V, because each clear stack added about 30 um of gate to its x, and clks swung only from 0.09 to
+0.96 V under the doubled local buffer. A variant with 14 / 5 um x stages and the clock buffers at three
+times still gave no edges at slow and a sample lead of 14.6 ps at fast. The trim step at fast rose from
+0.2495 to 0.2522 % on the former trim bits, and the supply at tt fell by 0.8 mW. The attempt was not taken
+into the circuit.
