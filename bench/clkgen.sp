@@ -109,8 +109,7 @@ foreach fghz 4 4.5 5 5.5 6 7
       let tn = -1
       meas tran tn when v(ph$&j)=$&half rise=1 from=$&tfrom
       let next[k] = tn
-      let j = k + 3 - 4*floor((k + 3)/4)
-      let tfrom = rise[j] - 2*tclk
+      let tfrom = rise[k] - 2*tclk
       let tl = -1
       meas tran tl when v(lclk$&k)=$&half rise=1 from=$&tfrom
       let lane[k] = tl
@@ -169,12 +168,7 @@ foreach fghz 4 4.5 5 5.5 6 7
       echo nonoverlap_ps: a phase edge was not found
     end
     if edges_ok and (vecmin(lane) gt 0)
-      let lane_rise = vector(4)
-      let lane_rise[0] = rise[3]
-      let lane_rise[1] = rise[0]
-      let lane_rise[2] = rise[1]
-      let lane_rise[3] = rise[2]
-      let lclk_skew_ps = 1e12*vecmax(abs(lane - lane_rise))
+      let lclk_skew_ps = 1e12*vecmax(abs(lane - rise))
       echo lclk_skew_ps = $&lclk_skew_ps
     else
       echo lclk_skew_ps: a phase or lane clock edge was not found

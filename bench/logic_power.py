@@ -13,7 +13,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 TOP = "livarix_logic"
 CORNER = "sg13g2_stdcell_typ_1p20V_25C.lib"
 SIMULATION_ONLY = {"livarix_cosim.sv"}
-LANE_CLOCK_RISE_NS = {0: 0.75, 1: 0.0, 2: 0.25, 3: 0.5}
+LANE_CLOCK_RISE_NS = {0: 0.0, 1: 0.25, 2: 0.5, 3: 0.75}
 
 
 class ToolError(RuntimeError):

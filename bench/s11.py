@@ -12,7 +12,7 @@ from livarix import chip, lut, measure, waves  # noqa: E402
 SAMPLE_RATE = 4e9
 WINDOW = 32e-9
 BIN = 1 / WINDOW
-# The window opens once every lane runs: release at 1.5 ns, entry 0 captured at most 6.5 ns
+# The window opens once every lane runs: release at 1.5 ns, entry 0 captured at most 6.25 ns
 # later and entry 3 0.75 ns after that.
 SETTLE = 9e-9
 # Tones on 31.25 MHz bins beyond both ends of 0.1 to 1.9 GHz. No tone sits on another's

@@ -94,7 +94,7 @@ it. A test named as pending is listed in ``signoff/pending`` until its part is b
        width.
      - serious
      - Lanes are clocked by lclk0 to lclk3, 1 GHz clocks of 50% duty from the twisted ring, 250 ps apart,
-       lclk[k] rising with ph[k+3].
+       lclk[k] rising with ph[k], since the share latches close late at slow (doc/notes/lane-bits-in-latch-aperture.md).
        The flow must be given these waveforms and fail on pulse-width violations.
      - clkgen bench (``lclk_skew_ps``). The flow is pending.
    * - R3

@@ -153,10 +153,13 @@ xmp_dc3 ph3 drive3_b vdd vdd sg13_lv_pmos w=18u l=0.13u ng=4 as=4.59p ad=4.59p p
 * Lane clock drivers
 * Each lane clock copies the phase path at a third of its size, a NAND with one input held
 * high and three inverters, so that lclk rises with its phase at every corner.
+* lclk[k] rises with ph[k], the track of sampler k. The share latches close at the end of track, which
+* comes late at slow, and a launch at ph[k+3] there changed the bits 58 to 74 ps before the closing.
+* From ph[k] the bits change 170 ps or more after the closing at every corner.
 * Lane clock 3
-xmn_l3n lane3_n ring1 lane3_s vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ 0.5 um: about 2 fF on the rail
+xmn_l3n lane3_n ring0_bar lane3_s vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ 0.5 um: about 2 fF on the rail
 xmn_l3m lane3_s vdd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmp_l3n lane3_n ring1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xmp_l3n lane3_n ring0_bar vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xmn_la3 lane3_a lane3_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmp_la3 lane3_a lane3_n vdd vdd sg13_lv_pmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u
 xmn_lb3 lane3_b lane3_a vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
@@ -164,9 +167,9 @@ xmp_lb3 lane3_b lane3_a vdd vdd sg13_lv_pmos w=2.1u l=0.13u ng=1 as=0.714p ad=0.
 xmn_lc3 lclk3 lane3_b vss vss sg13_lv_nmos w=2.7u l=0.13u ng=1 as=0.918p ad=0.918p ps=6.08u pd=6.08u $ 50 fF clock tree
 xmp_lc3 lclk3 lane3_b vdd vdd sg13_lv_pmos w=5.4u l=0.13u ng=3 as=1.224p ad=1.224p ps=8.56u pd=8.56u
 * Lane clock 0
-xmn_l0n lane0_n ring0_bar lane0_s vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmn_l0n lane0_n ring1_bar lane0_s vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmn_l0m lane0_s vdd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmp_l0n lane0_n ring0_bar vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xmp_l0n lane0_n ring1_bar vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xmn_la0 lane0_a lane0_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmp_la0 lane0_a lane0_n vdd vdd sg13_lv_pmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u
 xmn_lb0 lane0_b lane0_a vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
@@ -174,9 +177,9 @@ xmp_lb0 lane0_b lane0_a vdd vdd sg13_lv_pmos w=2.1u l=0.13u ng=1 as=0.714p ad=0.
 xmn_lc0 lclk0 lane0_b vss vss sg13_lv_nmos w=2.7u l=0.13u ng=1 as=0.918p ad=0.918p ps=6.08u pd=6.08u
 xmp_lc0 lclk0 lane0_b vdd vdd sg13_lv_pmos w=5.4u l=0.13u ng=3 as=1.224p ad=1.224p ps=8.56u pd=8.56u
 * Lane clock 1
-xmn_l1n lane1_n ring1_bar lane1_s vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmn_l1n lane1_n ring0 lane1_s vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmn_l1m lane1_s vdd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmp_l1n lane1_n ring1_bar vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xmp_l1n lane1_n ring0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xmn_la1 lane1_a lane1_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmp_la1 lane1_a lane1_n vdd vdd sg13_lv_pmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u
 xmn_lb1 lane1_b lane1_a vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
@@ -184,9 +187,9 @@ xmp_lb1 lane1_b lane1_a vdd vdd sg13_lv_pmos w=2.1u l=0.13u ng=1 as=0.714p ad=0.
 xmn_lc1 lclk1 lane1_b vss vss sg13_lv_nmos w=2.7u l=0.13u ng=1 as=0.918p ad=0.918p ps=6.08u pd=6.08u
 xmp_lc1 lclk1 lane1_b vdd vdd sg13_lv_pmos w=5.4u l=0.13u ng=3 as=1.224p ad=1.224p ps=8.56u pd=8.56u
 * Lane clock 2
-xmn_l2n lane2_n ring0 lane2_s vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmn_l2n lane2_n ring1 lane2_s vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmn_l2m lane2_s vdd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmp_l2n lane2_n ring0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xmp_l2n lane2_n ring1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xmn_la2 lane2_a lane2_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmp_la2 lane2_a lane2_n vdd vdd sg13_lv_pmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u
 xmn_lb2 lane2_b lane2_a vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u

@@ -10,8 +10,8 @@ module lane_tb;
   localparam int ENTRIES = 128;
   localparam int CHECKED = 3 * ENTRIES;
   localparam int START_LIMIT = 12 * CYCLE;
-  localparam int FIRST_EARLIEST = 5500;
-  localparam int FIRST_LATEST = 6500;
+  localparam int FIRST_EARLIEST = 5250;
+  localparam int FIRST_LATEST = 6250;
   localparam int SHOWN = 40;
 
   logic [3:0]   phase = '0;
@@ -56,9 +56,9 @@ module lane_tb;
   end
 
   // Derive the lane clocks
-  // lclk[k] is high through ph[k+3] and ph[k], the reset and track phases of sampler k.
+  // lclk[k] is high through ph[k] and ph[k+1], the track and share phases of sampler k.
   for (genvar k = 0; k < 4; k++) begin : clocks
-    assign lclk[k] = phase[(k + 3) % 4] | phase[k];
+    assign lclk[k] = phase[k] | phase[(k + 1) % 4];
   end
 
   function automatic void fail(string message);

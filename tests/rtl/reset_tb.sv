@@ -64,7 +64,7 @@ module reset_tb;
   end
 
   for (genvar k = 0; k < 4; k++) begin : clocks
-    assign lclk[k] = phase[(k + 3) % 4] | phase[k];
+    assign lclk[k] = phase[k] | phase[(k + 1) % 4];
   end
 
   function automatic void expect_equal(string name, logic [255:0] value, logic [255:0] wanted);

@@ -69,8 +69,8 @@ def test_cell_and_flop_counts():
 
 def test_lane_clock_phases():
     script = logic_power.power_script("cells.lib", "netlist.v", "activity.vcd", 0.02)
-    # lclk[k] rises with ph[k+3], and ph[k] rises k quarters into the cycle
-    for lane, rise in {0: 0.75, 1: 0.0, 2: 0.25, 3: 0.5}.items():
+    # lclk[k] rises with ph[k], k quarters into the cycle
+    for lane, rise in {0: 0.0, 1: 0.25, 2: 0.5, 3: 0.75}.items():
         assert re.search(rf"-waveform {{{rise} {rise + 0.5}}} \[get_ports {{lclk\[{lane}\]}}\]", script)
 
 

@@ -107,7 +107,7 @@ against 5 at both ss crossings as at slow, and the trim step, 0.2619 % at (ff, b
 | vdd, vss | supply | 1.08 to 1.32 V |
 | vdd_clk | supply | clock generator supply, 1.08 to 1.32 V, tied to vdd on the chip's side; a pin of its own so that the clock power can be told apart |
 
-After rst_n is released, sampler 0 captures entry 0 between 5.5 and 6.5 ns later, and the samples take
+After rst_n is released, sampler 0 captures entry 0 between 5.25 and 6.25 ns later, and the samples take
 entries 0, 1, 2 and so on in time order whichever quarter of the 1 ns cycle the release falls in. The
 calibration search is not built yet. With trim_ext low the trims are held at code 32.
 

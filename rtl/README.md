@@ -1,10 +1,10 @@
 # Livarix logic
 
-The logic (`livarix_logic`) runs one lane per sampler. Lane k is clocked only by lclk[k], which rises with ph[k+3] at the start of the reset of sampler k. At that edge the lane registers the sign and magnitude of its next sample, and en, dm, sign and tx are decoded from that register, so the bits settle well before the share edge that captures them 500 ps later and stay 500 ps past the last one. The share latches of the sampler close up to 390 ps after their share pin at the slow corner, so the lanes launch at the start of reset rather than of transfer, where the launch would come before that closing. Lane k weights samples 4i + k with entry (4i + k) mod 128. The thermometer is decoded after the register rather than in launch flops of its own, which saves 144 flip-flops clocked at 1 GHz.
+The logic (`livarix_logic`) runs one lane per sampler. Lane k is clocked only by lclk[k], which rises with ph[k] at the start of the track of sampler k. At that edge the lane registers the sign and magnitude of its next sample, and en, dm, sign and tx are decoded from that register. The share latches of the sampler close at the end of track at its switch gates, which lags the share pin ph[k+1] by about 250 ps at fast, 380 ps at tt and 590 ps at slow, so bits launched at lclk[k] must settle within about 490 ps at fast, 630 ps at tt and 840 ps at slow. The next lclk[k] edge comes 160 ps or more after the closing, which is the bits' hold time. A launch at ph[k+3] came 58 to 74 ps before the closing at slow (doc/notes/lane-bits-in-latch-aperture.md). Lane k weights samples 4i + k with entry (4i + k) mod 128. The thermometer is decoded after the register rather than in launch flops of its own, which saves 144 flip-flops clocked at 1 GHz.
 
 The lane's index counts its 32 entries in Gray code, and each entry is stored under the code that the index holds when the entry is due. One select bit therefore moves per cycle. Bits 4 to 1 pick one of 16 pairs of entries, and bit 0, which moves every other cycle, picks within the pair at the last level.
 
-Release of rst_n is synchronised once in the lclk0 domain. A start flag then passes from lane 0 to lanes 3, 2 and 1, with 750 ps for each hop, and each lane waits a fixed number of cycles (2, 0, 1 and 2 for lanes 0 to 3) so that the lanes launch their first entries in the order 0, 1, 2, 3. The captured sequence is therefore entry 0, 1, 2 and so on without a gap, whichever quarter of the cycle rst_n is released in. Sampler 0 captures entry 0 between 5.5 and 6.5 ns after the release.
+Release of rst_n is synchronised once in the lclk0 domain. A start flag then passes from lane 0 to lanes 3, 2 and 1, with 750 ps for each hop, and each lane waits a fixed number of cycles (2, 0, 1 and 2 for lanes 0 to 3) so that the lanes launch their first entries in the order 0, 1, 2, 3. The captured sequence is therefore entry 0, 1, 2 and so on without a gap, whichever quarter of the cycle rst_n is released in. Sampler 0 captures entry 0 between 5.25 and 6.25 ns after the release.
 
 A lane that is not running holds en = 0, dm = 11111, sign = 0 and tx = 0, which is a +0 coefficient with the transfer disabled. rst_n resets every flip-flop asynchronously. Until calibration is added, the outputs below are fixed.
 

@@ -65,3 +65,12 @@ sampler 2 also leaves the largest residual. A fixed offset that differs between 
 sign pattern's 23rd and 25th harmonics onto bin 1 through the four-sampler period. Why sampler 2 differs,
 with the same netlist as the others and only its phases rotated, is not found yet; its share and hold
 edges against its neighbours' transfers are the next thing to read.
+
+The offset that differed between the samplers at slow came from the lane bits, not from the switch edges:
+at slow they changed 58 to 74 ps before the share latches closed, least of all in sampler 2. The lane
+clocks now rise one phase later (`doc/notes/lane-bits-in-latch-aperture.md`). With that change the four
+samplers' offsets agree within 0.2 mV at slow, and the mixer decks at slow read a fixed tone of -25.0 dBc
+at LO 59 and -45.1 dBc at LO 7, close to the tt and fast figures. What remains at LO 59 is the
+sign-following share offset that the balance device leaves. In the same runs the transfer gate passes
+50 % about 13 ps before the C_SH gate falls below 20 %, in all four samplers alike, which was not run
+apart.
