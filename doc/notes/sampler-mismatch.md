@@ -80,3 +80,25 @@ of 1.08 V, because each clear stack added about 30 um of gate to its x, and clks
 times still gave no edges at slow and a sample lead of 14.6 ps at fast. The trim step at fast rose from
 0.2495 to 0.2522 % on the former trim bits, and the supply at tt fell by 0.8 mW. The attempt was not taken
 into the circuit.
+
+## Short sampling path, second attempt
+
+The second attempt kept the pulse stages' x nodes free of the clears. Each pulse y drove one inverter,
+whose high pulse cleared the windows of the group before, and a second one, whose low pulse set the
+group's own windows a stage later. The local clock buffer kept its former sizes, so clks kept its former
+load. The sampling edge then crossed seven gates from clks, and clks to the sample window node took about
+247 ps at slow. Runs of the sampler timing deck through a harness that swapped in the candidate switches met
+every nominal row at tt (shortest window 212.5 ps, share join 183.8 ps, sample lead 33.6 ps, transfer to
+reset 18.0 ps, edges 0.03 ps off) and at fast (222.2, 194.7, 26.9, 10.4 ps and 0.03 ps). At slow the best
+variant gave 184.1, 144.9, 59.8, 32.0 ps and 1.93 ps, so the share join row was missed, and the edges were
+1.9 ps off before any mismatch.
+
+The cause is the pulse stage's evaluation at slow. ck_1 opens the x pull-down 79 ps after ck_e rises, and
+x must rise in a low half of about 107 ps, so any load added to y or ck_e left x at 0.90 to 1.03 V and no
+sampling edge came out. A precharge just fast enough still left trk_y at 0.84 V at the next edge, and the
+set pulse then overlapped the sampling clear by about 60 ps, which spread the edges with each sampler's
+phase timing. The set pulse of the hold window lifted its node only to about 0.8 V at slow, so a weak
+keeper let one sampler lose its join edge and a strong one fought the clear. The trim step at fast read
+0.2525 % on the former trim bits. Mismatch seeds were not run, and the attempt was not taken into the
+circuit. A dynamic sampling path at slow needs a pulse stage whose evaluation ck_1 does not cut short, for
+example a third TSPC stage that holds y, before its clears can be made large.
