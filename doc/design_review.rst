@@ -108,11 +108,14 @@ it. A test named as pending is listed in ``signoff/pending`` until its part is b
      - Nothing times the coefficient bits against the share edge that captures them.
      - serious
      - A whole-circuit run at slow found the share latches closing 390 ps after the share pin, after a lane
-       launch at the start of transfer. Lane k now launches on lclk[k] at the start of sampler k's reset, 500 ps
-       from the capture on either side at the clkgen pins. The drivers' setup and hold window must still become
+       launch at the start of transfer. After the windows were retimed, the latches closed about 590 ps after
+       the share pin at slow, and a launch at the start of reset came 58 to 74 ps before that closing. Lane k
+       now launches on lclk[k] at the start of sampler k's track, 170 ps or more after the closing at every
+       corner (doc/notes/lane-bits-in-latch-aperture.md). The drivers' setup and hold window must still become
        output delays in the flow.
-     - Lane test checks that no bit moves within 100 ps of its share edge at the pins. The flow constraint is
-       still open (pending).
+     - Lane test checks that no bit moves within 100 ps of its share edge at the pins, and a whole-circuit run
+       at slow with the RF at 0 V read the bits' arrival against the closing at every sampler. The flow
+       constraint is still open (pending).
    * - R5
      - The user is told no time limit for the calibration tone to follow cal_tone, and a source 110 ns late
        ends a search at code 7 with no flag.
