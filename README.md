@@ -30,7 +30,7 @@ clks edge in all four samplers, and no window is carried as a pulse through a ch
 
 ## Results
 
-Figures come from one whole run of `.ci/run` in a fresh clone of commit 09094b9 (the CI run, 85 minutes
+Figures come from one whole run of `.ci/run` in a fresh clone of commit 411edc9 (the CI run, 77 minutes
 on eight cores). The mixer, S11, trim, sampler timing and sampler mismatch figures use the
 extracted slice array with the other blocks as schematics with junction areas and estimated wire loads; the
 clock generator and comparator figures are schematic only, and the logic rows are RTL in Icarus. The corners are tt
@@ -39,15 +39,15 @@ their reasons in `signoff/pending`, which CI prints.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
-| Conversion gain, LO 7 (cg_7_db) | -12 to -7 dB | -7.86 | -11.70 | -8.17 | met |
-| Gain at LO 59 | | -8.48 | -11.59 | -8.72 | |
-| Flatness, LO 59 less LO 7 (cg_flat_db) | ±1.5 dB | -0.62 | 0.12 | -0.55 | met |
-| Fixed tone on the IF, LO 59, 25 mV on the pin (fixed_tone_59_dbc) | ≤ -40 dBc | -26.1 | -33.1 | -24.9 | pending |
-| Fixed tone on the IF, LO 7 | | -54.4 | -37.4 | -53.0 | |
-| Power (power_mw) | ≤ 30 mW at tt | 39.02 | 30.45 | 48.46 | pending |
-| of which clkgen, samplers with output and comparator, logic | | 6.89, 26.01, 6.11 | 4.88, 19.46, 6.11 | 8.91, 33.45, 6.11 | |
+| Conversion gain, LO 7 (cg_7_db) | -12 to -7 dB | -7.83 | -8.09 | -8.13 | met |
+| Gain at LO 59 | | -8.45 | -8.88 | -8.68 | |
+| Flatness, LO 59 less LO 7 (cg_flat_db) | ±1.5 dB | -0.62 | -0.79 | -0.55 | met |
+| Fixed tone on the IF, LO 59, 25 mV on the pin (fixed_tone_59_dbc) | ≤ -40 dBc | -26.6 | -25.2 | -25.5 | pending |
+| Fixed tone on the IF, LO 7 | | -55.3 | -45.1 | -52.0 | |
+| Power (power_mw) | ≤ 30 mW at tt | 39.03 | 30.61 | 48.56 | pending |
+| of which clkgen, samplers with output and comparator, logic | | 6.89, 26.02, 6.11 | 4.88, 19.62, 6.11 | 8.91, 33.54, 6.11 | |
 | S11, 0.0625 to 1.906 GHz (s11_max_db) | ≤ -8 dB | -7.72 | -8.30 | -7.86 | pending |
-| Trim step (step_pct) | 0.15 to 0.25 % | 0.2174 | 0.1860 | 0.2495 | met |
+| Trim step (step_pct) | 0.15 to 0.25 % | 0.2054 | 0.1756 | 0.2373 | met |
 | Shortest switch window, any sampler (window_min_ps) | ≥ 180 ps | 213.98 | 182.74 | 219.28 | met |
 | Slice share switches with the C_SH switch (share_join_ps) | ≥ 150 ps | 207.78 | 184.64 | 218.28 | met |
 | Bottom switch ahead of the rf switches (sample_lead_ps) | ≥ 15 ps | 23.33 | 40.43 | 16.71 | met |
@@ -69,11 +69,11 @@ in `doc/notes/sampler-mismatch.md`):
 
 | Row | Limit | tt | slow | Status |
 |---|---|---|---|---|
-| Sampler gain at +31, σ / mean over 20 seeds (smp_gain_spread) | ≤ 1.81 % at tt, ≤ 1.55 % at slow | 1.68 % | 1.45 % | met |
-| Trim step in every seed (smp_trim_step_mc) | 0.15 to 0.25 % | 0.214 to 0.220 | 0.178 to 0.191 | met |
+| Sampler gain at +31, σ / mean over 20 seeds (smp_gain_spread) | ≤ 1.71 % at tt, ≤ 1.46 % at slow | 1.68 % | 1.45 % | met |
+| Trim step in every seed (smp_trim_step_mc) | 0.15 to 0.25 % | 0.202 to 0.208 | 0.169 to 0.180 | met |
 | Share-injection offset at +0, σ in slice weights (smp_offset_spread) | ≤ 0.3, stretch | 0.46 | 0.26 | stretch: met at slow, missed at tt |
-| Shortest window in every seed, 8 seeds (smp_window_mc) | ≥ 180 ps | | 172.3 to 183.9 ps | pending |
-| Sampling edges off 250 ps in every seed, 8 seeds (smp_skew_mc) | ≤ 3 ps | | 6.9 to 19.4 ps | pending |
+| Shortest window in every seed, 8 seeds (smp_window_mc) | ≥ 180 ps | | 172.4 to 183.9 ps | pending |
+| Sampling edges off 250 ps in every seed, 8 seeds (smp_skew_mc) | ≤ 3 ps | | 7.0 to 19.3 ps | pending |
 
 The power figure adds the transistors' supply power over the measured LUT period (clkgen on its own supply
 pin) to the logic's power from OpenSTA on the Yosys netlist at the activity of the LO 7 sequence, which is
@@ -85,10 +85,9 @@ The rows of the specification that wait for the numpy model (quantization spur, 
 spurs and their yield, model agreement), the calibration search, and the stock OpenROAD flow of the logic are
 not built yet. The block benches at the crossed corners of the supply and temperature ranges, with the
 passives crossed against the MOS corner, are recorded in `doc/crossings.md` (`make crossings` on commit
-0ea3b75, 25 runs in 37 minutes, with lighter sample and hold drivers that were taken back afterwards for
-the trim step at fast, `doc/notes/power-over-limit.md`). Every bench meets its rows there except the divider, which reaches 4 GHz
-against 5 at both ss crossings as at slow, and the trim step, 0.2619 % at (ff, bcs, 1.32 V, -40 °C) against
-0.25 %; both stand in `signoff/pending`.
+76b83e5, 25 runs in 43.5 minutes, before the lane clocks were moved one phase later, which changes only the
+lane clock figures there). Every bench meets its rows there except the divider, which reaches 4 GHz against
+5 at both ss crossings as at slow. It stands in `signoff/pending`.
 
 ## Using it
 
@@ -145,9 +144,9 @@ in `signoff/pending`, the verdict is SIGNOFF OPEN. CI (`.ci/run`) checks the too
 
 The whole circuit now holds 2587 MOS: 603 in each sampler, 131 in the clock generator, 42 in the comparator
 and 2 join switches. The mixer bench simulates 54 ns in four processes per corner (LO 7 and LO 59, each with
-the RF phase inverted), with a largest time step of 5 ps and one thread each: 33.8 to 35.3 CPU seconds per
+the RF phase inverted), with a largest time step of 5 ps and one thread each: 29.6 to 31.3 CPU seconds per
 simulated ns over the three corners in the CI run (`doc/notes/mixer-time-step.md`; a 20 ps step lost sampler windows at slow). The S11
-bench simulates 41 ns in one process per corner. The CI run took 85 minutes on eight cores, against the
+bench simulates 41 ns in one process per corner. The CI run took 77 minutes on eight cores, against the
 45 minutes aimed at: its 12 mixer and 3 S11 processes hold most of it, and they are not shortened yet.
 
 ## Design notes
