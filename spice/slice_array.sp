@@ -84,8 +84,8 @@ xcsh sh b cap_cmim w=3.17u l=3.17u
 
 * binary trim
 * sides solved with the perimeter term so that bits 1 to 5 are 2^j times 1.47 fF. The LSB is the kit's
-* smallest MIM (1.3 um2, 2.14 fF), 0.46 of a step large. The unit centres the mean step, drawn wiring
-* included, between its limits over the corners, the crossings and the mismatch seeds.
+* smallest MIM (1.3 um2, 2.14 fF), 0.46 of a step large. Above about 1.49 fF the ff crossing at -40 C
+* leaves the step's row, and below about 1.43 fF 25 codes no longer cover 3 sigma of the gain at slow.
 xtrim0 tr0 b cap_cmim w=1.145u l=1.145u
 xtrim1 tr1 b cap_cmim w=1.35u l=1.35u
 xtrim2 tr2 b cap_cmim w=1.925u l=1.925u

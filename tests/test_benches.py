@@ -83,6 +83,6 @@ def test_s11_window_holds_whole_periods_after_the_lanes_start():
     for tone in s11.TONE_BINS:
         periods = s11.WINDOW * tone * s11.BIN
         assert periods == pytest.approx(tone, abs=1e-9)
-    # entry 3 is captured by 1.5 ns + 6.25 ns + 0.75 ns
-    assert s11.SETTLE >= 8.5e-9
+    # entry 3 is captured by 1.5 ns + 6.25 ns + 0.75 ns, and the window keeps 250 ps more
+    assert s11.SETTLE >= 8.75e-9
     assert math.isclose(s11.BIN, 1 / s11.WINDOW)

@@ -1,6 +1,6 @@
 # Livarix logic
 
-The logic (`livarix_logic`) runs one lane per sampler. Lane k is clocked only by lclk[k], which rises with ph[k] at the start of the track of sampler k. At that edge the lane registers the sign and magnitude of its next sample, and en, dm, sign and tx are decoded from that register. The share latches of the sampler close at the end of track at its switch gates, which lags the share pin ph[k+1] by about 250 ps at fast, 380 ps at tt and 590 ps at slow, so bits launched at lclk[k] must settle within about 490 ps at fast, 630 ps at tt and 840 ps at slow. The next lclk[k] edge comes 160 ps or more after the closing, which is the bits' hold time. A launch at ph[k+3] came 58 to 74 ps before the closing at slow (doc/notes/lane-bits-in-latch-aperture.md). Lane k weights samples 4i + k with entry (4i + k) mod 128. The thermometer is decoded after the register rather than in launch flops of its own, which saves 144 flip-flops clocked at 1 GHz.
+The logic (`livarix_logic`) runs one lane per sampler. Lane k is clocked only by lclk[k], which rises with ph[k] at the start of the track of sampler k. At that edge the lane registers the sign and magnitude of its next sample, and en, dm, sign and tx are decoded from that register. The share latches of the sampler close at the end of track at its switch gates, which lags the share pin ph[k+1] by about 250 ps at fast, 380 ps at tt and 590 ps at slow, so bits launched at lclk[k] must settle within about 490 ps at fast, 630 ps at tt and 840 ps at slow. The next lclk[k] edge comes 160 ps or more after the closing, which is the bits' hold time. A launch at ph[k+3] came 58 to 74 ps before the closing at slow. These figures were read in schematic whole-circuit decks of commit 39bd222 with the extracted slice array (doc/notes/lane-bits-in-latch-aperture.md). Lane k weights samples 4i + k with entry (4i + k) mod 128. The thermometer is decoded after the register rather than in launch flops of its own, which saves 144 flip-flops clocked at 1 GHz.
 
 The lane's index counts its 32 entries in Gray code, and each entry is stored under the code that the index holds when the entry is due. One select bit therefore moves per cycle. Bits 4 to 1 pick one of 16 pairs of entries, and bit 0, which moves every other cycle, picks within the pair at the last level.
 

@@ -15,9 +15,11 @@ transfer starts scattered by 4.4 to 7.8 mV about its fit. With every entry at +1
 4.36 to 4.42 mV and every edge agreed within 4 ps, so the switch timing and the shared nodes were not the
 cause.
 
-Fix: each lane clock driver takes the rail of the next lane, so lclk[k] rises with ph[k]. The bits now
-change 173 to 192 ps after the closing at slow, about 400 ps at tt and 534 ps at fast, and 808 to 827,
-about 600 and about 464 ps before the next one. In the same deck the four samplers' offsets then agreed
+Fix: each lane clock driver takes the rail of the next lane, so lclk[k] rises with ph[k]. In the slow deck
+the bits then changed 173 to 192 ps after the closing and 808 to 827 ps before the next one. At tt and fast
+the closings were read in 11 ns copies of the same deck with the former lane clocks, and moving the launch
+by 250 ps puts the bits about 400 and 534 ps after the closing and about 600 and 464 ps before the next
+one; the fixed lane clocks were not run in those copies. In the same deck the four samplers' offsets then agreed
 within 0.2 mV with a scatter of 0.30 to 0.35 mV, and the same table entries landed in each sampler. The
 four whole mixer decks at slow with the lane clocks wired one phase later read a conversion gain of
 -8.13 dB at LO 7 and -8.92 dB at LO 59, and a fixed tone of -45.1 and -25.0 dBc, against -37.4 and
