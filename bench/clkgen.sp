@@ -20,32 +20,8 @@ rclk source clk4g 50
 
 xdut clk4g ph0 ph1 ph2 ph3 lclk0 lclk1 lclk2 lclk3 clks vdd 0 clkgen
 
-* Sampler retime flops, four data inputs on each phase
-xflop0 ph0 clocal0 load 0 flop_input m=4
-xflop1 ph1 clocal1 load 0 flop_input m=4
-xflop2 ph2 clocal2 load 0 flop_input m=4
-xflop3 ph3 clocal3 load 0 flop_input m=4
-
-* Phase wiring to the four samplers, wire estimate
-cw_ph0 ph0 0 150f
-cw_ph1 ph1 0 150f
-cw_ph2 ph2 0 150f
-cw_ph3 ph3 0 150f
-
-* Local clock buffers of the four samplers
-xlocal0 clks clocal0 load 0 local_buffer
-xlocal1 clks clocal1 load 0 local_buffer
-xlocal2 clks clocal2 load 0 local_buffer
-xlocal3 clks clocal3 load 0 local_buffer
-cw_clks clks 0 120f
-
-* Lane clock trees, wire and gate estimate
-cw_lclk0 lclk0 0 50f
-cw_lclk1 lclk1 0 50f
-cw_lclk2 lclk2 0 50f
-cw_lclk3 lclk3 0 50f
-
-* A sampler's retime flop input and local clock buffer
+* Samplers' inputs, wires and lane clock trees as in the top, on their own supply
+xloads ph0 ph1 ph2 ph3 clks lclk0 lclk1 lclk2 lclk3 load 0 top_loads
 .include bench/clkgen_loads.sp
 
 .control

@@ -60,6 +60,7 @@ BENCHES = {
                    "phase_after_clks_max_ps", "clks_duty_pct", "clks_swing_pct", "ph0_rise_after_clk_ps",
                    "ph0_fall_after_clk_ps", "idd_ma"]),
     "clkgen_start": (2, ["start_cycles_max"]),
+    "clkgen_duty": (3, ["duty_low_pct", "duty_high_pct", "divides", "divides_off_duty", "phase_peak_min_pct"]),
     "comparator": (1, ["offset_mv", "offset_swap_mv", "decide_ok", "decide_ps"]),
 }
 

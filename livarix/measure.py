@@ -1,4 +1,4 @@
-"""Fourier gain, runs with the source inverted, port waves, power, trim step and weight error."""
+"""Fourier gain, runs with the source inverted, port waves, power, trim step, weight error and phase order."""
 
 import math
 import re
@@ -186,3 +186,75 @@ def weight_error_lsb(records, trim=32):
     if slope == 0:
         raise MeasureError("the weights do not change with the code")
     return float(np.max(np.abs(values - slope * codes - offset)) / abs(slope))
+
+
+def phase_rotation(t, phases, vdd, start, period):
+    """Steps of the one-hot phase index after start, and the faults among them.
+
+    phases holds the four phase waves in their order, read against half of vdd. The index is read
+    where exactly one phase is high. A fault is two phases high at once, a step to any phase but the
+    next, or no step for 1.5 periods. Returns (steps, expected, faults).
+    """
+    if len(phases) != 4:
+        raise MeasureError(f"{len(phases)} phase waves given, four needed")
+    stop = np.asarray(t, dtype=float)[-1] if len(t) else 0.0
+    waves = [_checked(t, phase, start, stop)[1] for phase in phases]
+    t = np.asarray(t, dtype=float)
+    if not (vdd > 0 and period > 0 and stop - start >= 4 * period):
+        raise MeasureError(f"a window of {stop - start:g} s at vdd {vdd:g} V holds too little for a {period:g} s period")
+
+    # read the index where exactly one phase is high
+    high = np.array([wave > 0.5 * vdd for wave in waves])
+    count = high.sum(axis=0)
+    inside = t >= start
+    clean = inside & (count == 1)
+    overlaps = np.concatenate([[0], (inside & (count > 1)).astype(int)])
+    faults = int(np.count_nonzero(np.diff(overlaps) == 1))
+    index = np.argmax(high, axis=0)[clean]
+    times = t[clean]
+
+    # count the steps, each to the next phase and within 1.5 periods of the last
+    moves = np.flatnonzero(np.diff(index) != 0) + 1
+    step_times = np.concatenate([[start], times[moves], [stop]])
+    faults += int(np.count_nonzero((index[moves] - index[moves - 1]) % 4 != 1))
+    faults += int(np.count_nonzero(np.diff(step_times) > 1.5 * period))
+    expected = int(round((stop - start) / period))
+    return len(moves), expected, faults
+
+
+def divides(t, phases, vdd, start, period):
+    """True if the phases step one-hot and in order, a step a period, from start to the end."""
+    steps, expected, faults = phase_rotation(t, phases, vdd, start, period)
+    return faults == 0 and abs(steps - expected) <= 1
+
+
+def lowest_peak(t, phases, start):
+    """The lowest of the phases' highest values after start."""
+    if len(phases) == 0:
+        raise MeasureError("no phase wave given")
+    t = np.asarray(t, dtype=float)
+    peaks = []
+    for phase in phases:
+        _, wave = _checked(t, phase, start, t[-1])
+        peaks.append(float(np.max(wave[t >= start])))
+    return min(peaks)
+
+
+def duty_range(results, centre=50):
+    """The duties next to each other around centre at which the divider works, as (lowest, highest).
+
+    results maps a clock duty in percent to True where the divider worked. None if it fails at centre.
+    """
+    if centre not in results:
+        raise MeasureError(f"no run at {centre} % duty")
+    if not results[centre]:
+        return None
+    duties = sorted(results)
+    here = duties.index(centre)
+    low = here
+    while low > 0 and results[duties[low - 1]]:
+        low -= 1
+    high = here
+    while high < len(duties) - 1 and results[duties[high + 1]]:
+        high += 1
+    return duties[low], duties[high]

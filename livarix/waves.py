@@ -1,6 +1,7 @@
 """Tables written by ngspice's wrdata."""
 
 import math
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -84,3 +85,12 @@ def read_records(path):
     if not records:
         raise MeasureError(f"{path} holds no records")
     return records
+
+
+def run_post(main):
+    """Run a bench's post script, which exits 1 with the reason when its input can't give a figure."""
+    try:
+        main()
+    except (MeasureError, KeyError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -5,21 +5,36 @@
 * Input buffer
 xmn_in1 buffer1 clk4g vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ 4.5 um of gate: about 8 fF on clk4g
 xmp_in1 buffer1 clk4g vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 as=1.02p ad=1.02p ps=7.36u pd=7.36u
-xmn_in2 buffer2 buffer1 vss vss sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=1.02p ps=7.36u pd=7.36u
-xmp_in2 buffer2 buffer1 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=3 as=1.36p ad=1.36p ps=9.36u pd=9.36u
+
+* Ring clock duty loop
+* Stage 2 is coupled in through a MIM cap and biased through rhigh from the ring clock, three
+* inversions on, so the mean of the ring clock, and with it its duty, sits at the trip point of
+* stage 2 whatever the duty of clk4g. Without it the four stages magnify a clk4g duty error about
+* three times at slow, where the ring flops leave a window of about 25 ps in the high half.
+xc_ring buffer1 restore_ring cap_cmim w=9u l=9u $ 122 fF, about 1 ns with the resistor at slow
+xr_ring clock restore_ring vss rhigh w=0.5u l=1.5u b=0 $ 5 kohm at tt, 8 kohm at slow; a slower loop delays the ring's start at slow
+xmn_in2 buffer2 restore_ring vss vss sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=1.02p ps=7.36u pd=7.36u
+xmp_in2 buffer2 restore_ring vdd vdd sg13_lv_pmos w=6u l=0.13u ng=3 as=1.36p ad=1.36p ps=9.36u pd=9.36u
+
+* Buffer to the ring clock
 xmn_in3 buffer3 buffer2 vss vss sg13_lv_nmos w=6u l=0.13u ng=3 as=1.36p ad=1.36p ps=9.36u pd=9.36u
 xmp_in3 buffer3 buffer2 vdd vdd sg13_lv_pmos w=12u l=0.13u ng=6 as=2.72p ad=2.72p ps=18.72u pd=18.72u
 xmn_in4 clock buffer3 vss vss sg13_lv_nmos w=12u l=0.13u ng=6 as=2.72p ad=2.72p ps=18.72u pd=18.72u $ fanout 1.5 into 44 um of clocked gates; a smaller stage stops the ring at slow
 xmp_in4 clock buffer3 vdd vdd sg13_lv_pmos w=24u l=0.13u ng=6 as=5.44p ad=5.44p ps=34.72u pd=34.72u
 
 * Sampler clock
-* clks is taken from the ring clock through nine stages, so that it is inverted and as late as the
-* phase edges, which then fall midway between its rising edges at every corner. At slow a 4 GHz stage
-* magnifies a duty error, so stages 2 and 6 hold the duty: each is coupled in through a MIM cap and
-* biased through rhigh from the output three stages on, which keeps the mean of that output, and so
-* its duty, at the trip point of the coupled stage whatever the duty that arrives.
-xmn_cs0 clks_0 clock vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-xmp_cs0 clks_0 clock vdd vdd sg13_lv_pmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
+* clks is taken from the ring clock through eleven stages, so that it is inverted and as late as the
+* phase edges, which then fall midway between its rising edges at every corner. The two lead stages
+* stand for the rail buffers on the phase path. At slow a 4 GHz stage magnifies a duty error, so
+* stages 2 and 6 hold the duty: each is coupled in through a MIM cap and biased through rhigh from the
+* output three stages on, which keeps the mean of that output, and so its duty, at the trip point of
+* the coupled stage whatever the duty that arrives.
+xmn_csa clks_lead1 clock vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ small, so clks falls a little later than the phases at slow
+xmp_csa clks_lead1 clock vdd vdd sg13_lv_pmos w=1.7u l=0.13u ng=1 as=0.578p ad=0.578p ps=4.08u pd=4.08u
+xmn_csb clks_lead2 clks_lead1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmp_csb clks_lead2 clks_lead1 vdd vdd sg13_lv_pmos w=1.7u l=0.13u ng=1 as=0.578p ad=0.578p ps=4.08u pd=4.08u
+xmn_cs0 clks_0 clks_lead2 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xmp_cs0 clks_0 clks_lead2 vdd vdd sg13_lv_pmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
 xmn_cs1 clks_1 clks_0 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
 xmp_cs1 clks_1 clks_0 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
@@ -93,20 +108,40 @@ xmn_rdd ring1_bar clock rd_s3 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.6
 xmn_rde rd_s3 rd_y vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * Pair keepers
-xmn_k0 ring0_bar ring0 vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u $ one fifth of the flop drive, enough to part an equal pair at power-up
-xmp_k0 ring0_bar ring0 vdd vdd sg13_lv_pmos w=0.9u l=0.13u ng=1 as=0.306p ad=0.306p ps=2.48u pd=2.48u
-xmn_k1 ring1_bar ring1 vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
-xmp_k1 ring1_bar ring1 vdd vdd sg13_lv_pmos w=0.9u l=0.13u ng=1 as=0.306p ad=0.306p ps=2.48u pd=2.48u
+xmn_k0 ring0_bar ring0 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u $ 1.2 um: at 0.8 um an equal pair outlasted 4 ns at ss 85 C in some mismatch seeds
+xmp_k0 ring0_bar ring0 vdd vdd sg13_lv_pmos w=1.4u l=0.13u ng=1 as=0.476p ad=0.476p ps=3.48u pd=3.48u
+xmn_k1 ring1_bar ring1 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+xmp_k1 ring1_bar ring1 vdd vdd sg13_lv_pmos w=1.4u l=0.13u ng=1 as=0.476p ad=0.476p ps=3.48u pd=3.48u
+
+* Rail buffers
+* The decode and lane gates read copies of the rails, so that each ring flop drives only the next
+* flop and a keeper. The rail load set the ring's speed at slow.
+xmn_ring0_mid ring0_mid ring0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 1 and 2 um: with 0.6 and 1.5 um one phase came out 146 ps wide in a mismatch seed at slow
+xmp_ring0_mid ring0_mid ring0 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmn_ring0_out ring0_out ring0_mid vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmp_ring0_out ring0_out ring0_mid vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.02p ad=1.02p ps=7.36u pd=7.36u
+xmn_ring0_bar_mid ring0_bar_mid ring0_bar vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmp_ring0_bar_mid ring0_bar_mid ring0_bar vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmn_ring0_bar_out ring0_bar_out ring0_bar_mid vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmp_ring0_bar_out ring0_bar_out ring0_bar_mid vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.02p ad=1.02p ps=7.36u pd=7.36u
+xmn_ring1_mid ring1_mid ring1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmp_ring1_mid ring1_mid ring1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmn_ring1_out ring1_out ring1_mid vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmp_ring1_out ring1_out ring1_mid vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.02p ad=1.02p ps=7.36u pd=7.36u
+xmn_ring1_bar_mid ring1_bar_mid ring1_bar vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmp_ring1_bar_mid ring1_bar_mid ring1_bar vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmn_ring1_bar_out ring1_bar_out ring1_bar_mid vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmp_ring1_bar_out ring1_bar_out ring1_bar_mid vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.02p ad=1.02p ps=7.36u pd=7.36u
 
 * Both edges of a phase come from ring flops on a clk4g edge through the same
 * decode and driver. A rail falls one stage earlier than it rises, and the
 * weak pull-down of drive_b adds to it, so a phase falls before the next rises.
 
 * Phase 0 decode and driver
-xmn_d0a state0_bar ring1_bar d0_s vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ the rail that starts the phase sits next to the output
-xmn_d0b d0_s ring0_bar vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-xmp_d0a state0_bar ring1_bar vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmp_d0b state0_bar ring0_bar vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmn_d0a state0_bar ring1_bar_out d0_s vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ the rail that starts the phase sits next to the output
+xmn_d0b d0_s ring0_bar_out vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xmp_d0a state0_bar ring1_bar_out vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmp_d0b state0_bar ring0_bar_out vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmn_da0 drive0_a state0_bar vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmp_da0 drive0_a state0_bar vdd vdd sg13_lv_pmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
 xmn_db0 drive0_b drive0_a vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ weak pull-down: 24 ps non-overlap at tt, 13 ps at fast
@@ -115,10 +150,10 @@ xmn_dc0 ph0 drive0_b vss vss sg13_lv_nmos w=9u l=0.13u ng=4 as=2.295p ad=2.295p 
 xmp_dc0 ph0 drive0_b vdd vdd sg13_lv_pmos w=18u l=0.13u ng=4 as=4.59p ad=4.59p ps=29.04u pd=29.04u
 
 * Phase 1 decode and driver
-xmn_d1a state1_bar ring0 d1_s vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-xmn_d1b d1_s ring1_bar vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-xmp_d1a state1_bar ring0 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmp_d1b state1_bar ring1_bar vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmn_d1a state1_bar ring0_out d1_s vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xmn_d1b d1_s ring1_bar_out vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xmp_d1a state1_bar ring0_out vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmp_d1b state1_bar ring1_bar_out vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmn_da1 drive1_a state1_bar vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmp_da1 drive1_a state1_bar vdd vdd sg13_lv_pmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
 xmn_db1 drive1_b drive1_a vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -127,10 +162,10 @@ xmn_dc1 ph1 drive1_b vss vss sg13_lv_nmos w=9u l=0.13u ng=4 as=2.295p ad=2.295p 
 xmp_dc1 ph1 drive1_b vdd vdd sg13_lv_pmos w=18u l=0.13u ng=4 as=4.59p ad=4.59p ps=29.04u pd=29.04u
 
 * Phase 2 decode and driver
-xmn_d2a state2_bar ring1 d2_s vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-xmn_d2b d2_s ring0 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-xmp_d2a state2_bar ring1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmp_d2b state2_bar ring0 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmn_d2a state2_bar ring1_out d2_s vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xmn_d2b d2_s ring0_out vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xmp_d2a state2_bar ring1_out vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmp_d2b state2_bar ring0_out vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmn_da2 drive2_a state2_bar vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmp_da2 drive2_a state2_bar vdd vdd sg13_lv_pmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
 xmn_db2 drive2_b drive2_a vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -139,10 +174,10 @@ xmn_dc2 ph2 drive2_b vss vss sg13_lv_nmos w=9u l=0.13u ng=4 as=2.295p ad=2.295p 
 xmp_dc2 ph2 drive2_b vdd vdd sg13_lv_pmos w=18u l=0.13u ng=4 as=4.59p ad=4.59p ps=29.04u pd=29.04u
 
 * Phase 3 decode and driver
-xmn_d3a state3_bar ring0_bar d3_s vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-xmn_d3b d3_s ring1 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-xmp_d3a state3_bar ring0_bar vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmp_d3b state3_bar ring1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmn_d3a state3_bar ring0_bar_out d3_s vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xmn_d3b d3_s ring1_out vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xmp_d3a state3_bar ring0_bar_out vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmp_d3b state3_bar ring1_out vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmn_da3 drive3_a state3_bar vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmp_da3 drive3_a state3_bar vdd vdd sg13_lv_pmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
 xmn_db3 drive3_b drive3_a vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -157,9 +192,9 @@ xmp_dc3 ph3 drive3_b vdd vdd sg13_lv_pmos w=18u l=0.13u ng=4 as=4.59p ad=4.59p p
 * comes late at slow, and a launch at ph[k+3] there changed the bits 58 to 74 ps before the closing.
 * From ph[k] the bits change 170 ps or more after the closing at every corner.
 * Lane clock 3
-xmn_l3n lane3_n ring0_bar lane3_s vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ 0.5 um: about 2 fF on the rail
+xmn_l3n lane3_n ring0_bar_out lane3_s vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ 0.5 um: about 2 fF on the rail copy
 xmn_l3m lane3_s vdd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmp_l3n lane3_n ring0_bar vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xmp_l3n lane3_n ring0_bar_out vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xmn_la3 lane3_a lane3_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmp_la3 lane3_a lane3_n vdd vdd sg13_lv_pmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u
 xmn_lb3 lane3_b lane3_a vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
@@ -167,9 +202,9 @@ xmp_lb3 lane3_b lane3_a vdd vdd sg13_lv_pmos w=2.1u l=0.13u ng=1 as=0.714p ad=0.
 xmn_lc3 lclk3 lane3_b vss vss sg13_lv_nmos w=2.7u l=0.13u ng=1 as=0.918p ad=0.918p ps=6.08u pd=6.08u $ 50 fF clock tree
 xmp_lc3 lclk3 lane3_b vdd vdd sg13_lv_pmos w=5.4u l=0.13u ng=3 as=1.224p ad=1.224p ps=8.56u pd=8.56u
 * Lane clock 0
-xmn_l0n lane0_n ring1_bar lane0_s vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmn_l0n lane0_n ring1_bar_out lane0_s vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmn_l0m lane0_s vdd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmp_l0n lane0_n ring1_bar vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xmp_l0n lane0_n ring1_bar_out vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xmn_la0 lane0_a lane0_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmp_la0 lane0_a lane0_n vdd vdd sg13_lv_pmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u
 xmn_lb0 lane0_b lane0_a vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
@@ -177,9 +212,9 @@ xmp_lb0 lane0_b lane0_a vdd vdd sg13_lv_pmos w=2.1u l=0.13u ng=1 as=0.714p ad=0.
 xmn_lc0 lclk0 lane0_b vss vss sg13_lv_nmos w=2.7u l=0.13u ng=1 as=0.918p ad=0.918p ps=6.08u pd=6.08u
 xmp_lc0 lclk0 lane0_b vdd vdd sg13_lv_pmos w=5.4u l=0.13u ng=3 as=1.224p ad=1.224p ps=8.56u pd=8.56u
 * Lane clock 1
-xmn_l1n lane1_n ring0 lane1_s vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmn_l1n lane1_n ring0_out lane1_s vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmn_l1m lane1_s vdd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmp_l1n lane1_n ring0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xmp_l1n lane1_n ring0_out vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xmn_la1 lane1_a lane1_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmp_la1 lane1_a lane1_n vdd vdd sg13_lv_pmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u
 xmn_lb1 lane1_b lane1_a vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
@@ -187,9 +222,9 @@ xmp_lb1 lane1_b lane1_a vdd vdd sg13_lv_pmos w=2.1u l=0.13u ng=1 as=0.714p ad=0.
 xmn_lc1 lclk1 lane1_b vss vss sg13_lv_nmos w=2.7u l=0.13u ng=1 as=0.918p ad=0.918p ps=6.08u pd=6.08u
 xmp_lc1 lclk1 lane1_b vdd vdd sg13_lv_pmos w=5.4u l=0.13u ng=3 as=1.224p ad=1.224p ps=8.56u pd=8.56u
 * Lane clock 2
-xmn_l2n lane2_n ring1 lane2_s vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmn_l2n lane2_n ring1_out lane2_s vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmn_l2m lane2_s vdd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmp_l2n lane2_n ring1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xmp_l2n lane2_n ring1_out vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xmn_la2 lane2_a lane2_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmp_la2 lane2_a lane2_n vdd vdd sg13_lv_pmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u
 xmn_lb2 lane2_b lane2_a vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u

@@ -3,7 +3,9 @@
 import importlib.util
 import math
 import re
+import sys
 
+import numpy as np
 import pytest
 
 from livarix import chip
@@ -86,3 +88,67 @@ def test_s11_window_holds_whole_periods_after_the_lanes_start():
     # entry 3 is captured by 1.5 ns + 6.25 ns + 0.75 ns, and the window keeps 250 ps more
     assert s11.SETTLE >= 8.75e-9
     assert math.isclose(s11.BIN, 1 / s11.WINDOW)
+
+
+# Clock generator duty bench
+
+duty_post = bench("clkgen_duty_post")
+
+
+def write_phases(folder, percent, order=(0, 1, 2, 3)):
+    t = np.linspace(0, 8e-9, 8001)
+    waves = np.zeros((4, t.size))
+    for slot in range(33):
+        ramp = np.clip((t - slot * 250e-12 + 15e-12) / 30e-12, 0, 1) * np.clip((slot * 250e-12 + 215e-12 - t) / 30e-12, 0, 1)
+        waves[order[slot % 4]] = np.maximum(waves[order[slot % 4]], 1.08 * ramp)
+    rows = ["time v(vdd) v(ph0) v(ph1) v(ph2) v(ph3)"]
+    rows += [" ".join(f"{value:.6e}" for value in (t[i], 1.08, *waves[:, i])) for i in range(t.size)]
+    (folder / f"phases_at_{percent}").write_text("\n".join(rows) + "\n")
+
+
+def run_duty_post(folder, monkeypatch, capsys):
+    monkeypatch.setattr(sys, "argv", ["clkgen_duty_post.py", str(folder)])
+    duty_post.main()
+    return dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+
+
+def test_duty_post_figures_of_known_phases(tmp_path, monkeypatch, capsys):
+    for percent in (45, 50, 55):
+        write_phases(tmp_path, percent)
+    figures = run_duty_post(tmp_path, monkeypatch, capsys)
+    assert figures["divides"] == "1" and figures["divides_off_duty"] == "1"
+    assert (figures["duty_low_pct"], figures["duty_high_pct"]) == ("45", "55")
+    assert float(figures["phase_peak_min_pct"]) == pytest.approx(100, abs=0.5)
+
+
+def test_duty_post_reports_a_duty_that_fails(tmp_path, monkeypatch, capsys):
+    for percent in (45, 50):
+        write_phases(tmp_path, percent)
+    write_phases(tmp_path, 55, order=(0, 2, 1, 3))
+    figures = run_duty_post(tmp_path, monkeypatch, capsys)
+    assert figures["divides"] == "1" and figures["divides_off_duty"] == "0"
+    assert (figures["duty_low_pct"], figures["duty_high_pct"]) == ("45", "50")
+    write_phases(tmp_path, 50, order=(0, 3, 2, 1))
+    figures = run_duty_post(tmp_path, monkeypatch, capsys)
+    assert figures["divides"] == "0" and "duty_low_pct" not in figures
+
+
+def test_duty_post_needs_its_runs(tmp_path, monkeypatch, capsys):
+    with pytest.raises(MeasureError):
+        run_duty_post(tmp_path, monkeypatch, capsys)
+    for percent in (45, 55):
+        write_phases(tmp_path, percent)
+    with pytest.raises(MeasureError):
+        run_duty_post(tmp_path, monkeypatch, capsys)
+    write_phases(tmp_path, 50)
+    (tmp_path / "phases_at_55").unlink()
+    with pytest.raises(MeasureError):
+        run_duty_post(tmp_path, monkeypatch, capsys)
+    write_phases(tmp_path, 55)
+    (tmp_path / "phases_at_5x").write_text("time v(vdd)\n")
+    with pytest.raises(MeasureError):
+        run_duty_post(tmp_path, monkeypatch, capsys)
+    (tmp_path / "phases_at_5x").unlink()
+    (tmp_path / "phases_at_50").write_text("time v(vdd) v(ph0) v(ph1) v(ph2) v(ph3)\n0 1.08 0 0 0 x\n")
+    with pytest.raises(MeasureError):
+        run_duty_post(tmp_path, monkeypatch, capsys)

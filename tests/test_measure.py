@@ -302,3 +302,95 @@ def test_signed_code_takes_one_sign_at_most():
     for word in ("+-3", "-+3", "--3", "++3", "3-", "+", "", "- 3", "3.0"):
         with pytest.raises(MeasureError):
             measure.signed_code(word)
+
+
+# Phase order of the clock generator
+
+PERIOD = 250e-12
+VDD = 1.08
+
+
+def phase_waves(order=(0, 1, 2, 3), step=PERIOD, width=200e-12, stop=8e-9, peaks=(VDD,) * 4, edge=30e-12):
+    """Four trapezoid phases: the k-th high in turn takes order[k], one step apart, each width wide at half height."""
+    t = uneven_time(stop, points=40000)
+    waves = [np.zeros_like(t) for _ in range(4)]
+    slot, start = 0, 0.0
+    while start < stop:
+        phase = order[slot % 4]
+        rise, fall = start - edge / 2, start + width - edge / 2
+        ramp = np.clip((t - rise) / edge, 0, 1) * np.clip((fall + edge - t) / edge, 0, 1)
+        waves[phase] = np.maximum(waves[phase], peaks[phase] * ramp)
+        slot, start = slot + 1, start + step
+    return t, waves
+
+
+def test_phases_in_order_divide():
+    # the step into the slot that holds the start is not counted
+    t, waves = phase_waves()
+    assert measure.phase_rotation(t, waves, VDD, 4e-9, PERIOD) == (15, 16, 0)
+    assert measure.divides(t, waves, VDD, 4e-9, PERIOD)
+
+
+def test_phases_out_of_order_do_not_divide():
+    t, waves = phase_waves(order=(0, 3, 2, 1))
+    steps, expected, faults = measure.phase_rotation(t, waves, VDD, 4e-9, PERIOD)
+    assert faults >= 15 and not measure.divides(t, waves, VDD, 4e-9, PERIOD)
+    t, waves = phase_waves(order=(0, 2, 1, 3))
+    assert not measure.divides(t, waves, VDD, 4e-9, PERIOD)
+
+
+def test_a_slow_count_does_not_divide():
+    # a step every 312.5 ps is a divide by five
+    t, waves = phase_waves(step=1.25 * PERIOD, width=250e-12)
+    steps, expected, faults = measure.phase_rotation(t, waves, VDD, 4e-9, PERIOD)
+    assert expected == 16 and 11 <= steps <= 13
+    assert not measure.divides(t, waves, VDD, 4e-9, PERIOD)
+    # half the rate: every step takes two periods
+    t, waves = phase_waves(step=2 * PERIOD, width=400e-12)
+    assert measure.phase_rotation(t, waves, VDD, 4e-9, PERIOD)[2] >= 7
+
+
+def test_overlapping_phases_do_not_divide():
+    t, waves = phase_waves(width=280e-12)
+    assert measure.phase_rotation(t, waves, VDD, 4e-9, PERIOD)[2] == 16
+    assert not measure.divides(t, waves, VDD, 4e-9, PERIOD)
+
+
+def test_a_phase_below_half_supply_is_a_missed_step():
+    t, waves = phase_waves(peaks=(VDD, VDD, 0.45 * VDD, VDD))
+    assert not measure.divides(t, waves, VDD, 4e-9, PERIOD)
+    t, waves = phase_waves(peaks=(VDD, VDD, 0.6 * VDD, VDD))
+    assert measure.divides(t, waves, VDD, 4e-9, PERIOD)
+
+
+def test_lowest_peak_in_both_orders():
+    t, waves = phase_waves(peaks=(1.0, 0.8, 1.1, 0.9))
+    assert measure.lowest_peak(t, waves, 4e-9) == pytest.approx(0.8, abs=1e-3)
+    t, waves = phase_waves(peaks=(0.9, 1.1, 1.0, 0.7))
+    assert measure.lowest_peak(t, waves, 4e-9) == pytest.approx(0.7, abs=1e-3)
+
+
+def test_phase_order_refuses_garbled_input():
+    t, waves = phase_waves()
+    with pytest.raises(MeasureError):
+        measure.phase_rotation(t, waves[:3], VDD, 4e-9, PERIOD)
+    with pytest.raises(MeasureError):
+        measure.phase_rotation(t, waves, VDD, 7.5e-9, PERIOD)
+    with pytest.raises(MeasureError):
+        measure.phase_rotation(t, waves, 0.0, 4e-9, PERIOD)
+    broken = [wave.copy() for wave in waves]
+    broken[1][100] = np.nan
+    with pytest.raises(MeasureError):
+        measure.phase_rotation(t, broken, VDD, 4e-9, PERIOD)
+    with pytest.raises(MeasureError):
+        measure.lowest_peak(t, [], 4e-9)
+
+
+def test_duty_range_keeps_to_the_duties_next_to_50():
+    assert measure.duty_range({40: False, 45: True, 50: True, 55: True, 60: False}) == (45, 55)
+    assert measure.duty_range({44: True, 46: False, 48: True, 50: True, 52: True, 54: False, 56: True}) == (48, 52)
+    assert measure.duty_range({48: False, 50: True, 52: True, 54: True}) == (50, 54)
+    assert measure.duty_range({46: True, 48: True, 50: True, 52: False}) == (46, 50)
+    assert measure.duty_range({48: True, 50: False, 52: True}) is None
+    with pytest.raises(MeasureError):
+        measure.duty_range({48: True, 52: True})

@@ -106,3 +106,13 @@ def test_records_refuse_garbled_lines(tmp_path):
             waves.read_records(written(tmp_path, text))
     with pytest.raises(MeasureError):
         waves.read_records(tmp_path / "absent.txt")
+
+
+def test_post_script_exits_1_on_a_missing_figure(capsys):
+    def main():
+        raise MeasureError("no run at 50 % duty")
+    with pytest.raises(SystemExit) as stop:
+        waves.run_post(main)
+    assert stop.value.code == 1 and "no run at 50 % duty" in capsys.readouterr().err
+    waves.run_post(lambda: print("step_pct = 0.2"))
+    assert "step_pct = 0.2" in capsys.readouterr().out
