@@ -108,7 +108,7 @@ xmn_rdd ring1_bar clock rd_s3 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.6
 xmn_rde rd_s3 rd_y vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * Pair keepers
-xmn_k0 ring0_bar ring0 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u $ 1.2 um: at 0.8 um an equal pair outlasted 4 ns at ss 85 C in some mismatch seeds
+xmn_k0 ring0_bar ring0 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u $ 1.2 um also sets the complement rails' edges: at 0.8 um the earliest phase edge came 75 ps after clks at slow
 xmp_k0 ring0_bar ring0 vdd vdd sg13_lv_pmos w=1.4u l=0.13u ng=1 as=0.476p ad=0.476p ps=3.48u pd=3.48u
 xmn_k1 ring1_bar ring1 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
 xmp_k1 ring1_bar ring1 vdd vdd sg13_lv_pmos w=1.4u l=0.13u ng=1 as=0.476p ad=0.476p ps=3.48u pd=3.48u
