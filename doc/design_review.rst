@@ -209,3 +209,9 @@ The rows below hold what that reading found, the fix, and the run that covers it
      - Gain from two runs with the RF phase inverted, the fixed tone printed on its own, and a 121 µm balance
        device on b sized against the offset (``doc/notes/share-injection-offset.md``).
      - ``fixed_tone_59`` in the mixer bench at every corner, and +0 against -0 in the trim bench.
+   * - C14
+     - At slow the ring had about 12 ps of clock duty to spare: 2 to 5 mismatch seeds of 24, or clk4g 2 % off
+       50 %, stopped it.
+     - serious
+     - Ring clock duty loop, buffered rails.
+     - ``clk_divide_mc``, ``clk_divide_duty_mc``, ``clk_duty_low``, ``clk_duty_high``.

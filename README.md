@@ -20,8 +20,13 @@ Each sampler tracks in ph[k], shares its sampled charge onto its charge-sharing 
 ph[k+1], transfers it to the output through a sign swap in ph[k+2], and resets in ph[k+3]. Its gain is
 C_S / (C_S + C_SH + C_P), and a 6-bit binary trim on C_SH equalises the four samplers.
 
-The clock generator sends each sampler the four phases and a 4 GHz clock, clks, whose edges it places midway
-between the phase edges at every corner. Two stages of the clks chain take their bias through a resistor
+The clock generator divides the 4 GHz clock by four in a two-bit twisted ring of TSPC flops and sends each
+sampler the four phases and a 4 GHz clock, clks, whose edges it places midway between the phase edges at
+every corner. The second stage of its input buffer is coupled in through a capacitor and biased from the
+ring clock, so that the ring clock keeps its duty whatever the duty of clk4g, and each ring flop drives only
+the next flop and a keeper, while the decode and lane gates read buffered copies of the rails. The ring
+therefore divides at slow under transistor mismatch and with clk4g off 50 % duty
+(`doc/notes/clkgen-divider-mismatch.md`). Two stages of the clks chain take their bias through a resistor
 from three stages on, so that the chain holds its duty near 50 % under transistor mismatch
 (`doc/notes/clkgen-clks-mismatch.md`). Each sampler retimes the phases on its own copy of clks with
 clocked pulse stages that set and reset static latches, and every switch window runs from one clock edge to
@@ -94,7 +99,7 @@ lane clock figures there). Every bench meets its rows there except the divider, 
 | Port | Direction | Description |
 |---|---|---|
 | rf | in | RF input, 50 Ω, DC 0 V |
-| clk4g | in | 4 GHz sample clock, CMOS levels |
+| clk4g | in | 4 GHz sample clock, CMOS levels, 40 to 60 % duty at every corner (45 to 55 % in every mismatch seed at slow) |
 | rst_n | in | reset, low active |
 | coef[767:0] | in | 128 entries of 6 bits (bit 5 sign, bits 4:0 magnitude); entry j weights sample j |
 | trim_ext | in | 1 uses trim_in |

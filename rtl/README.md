@@ -1,6 +1,6 @@
 # Livarix logic
 
-The logic (`livarix_logic`) runs one lane per sampler. Lane k is clocked only by lclk[k], which rises with ph[k] at the start of the track of sampler k. At that edge the lane registers the sign and magnitude of its next sample, and en, dm, sign and tx are decoded from that register. The share latches of the sampler close at the end of track at its switch gates, which lags the share pin ph[k+1] by about 250 ps at fast, 380 ps at tt and 590 ps at slow, so bits launched at lclk[k] must settle within about 490 ps at fast, 630 ps at tt and 840 ps at slow. The next lclk[k] edge comes 160 ps or more after the closing, which is the bits' hold time. A launch at ph[k+3] came 58 to 74 ps before the closing at slow. These figures were read in schematic whole-circuit decks of commit 39bd222 with the extracted slice array (doc/notes/lane-bits-in-latch-aperture.md). Lane k weights samples 4i + k with entry (4i + k) mod 128. The thermometer is decoded after the register rather than in launch flops of its own, which saves 144 flip-flops clocked at 1 GHz.
+The logic (`livarix_logic`) runs one lane per sampler. Lane k is clocked only by lclk[k], which rises with ph[k] at the start of the track of sampler k. At that edge the lane registers the sign and magnitude of its next sample, and en, dm, sign and tx are decoded from that register. The share latches of the sampler close at the end of track at its switch gates, which lags the share pin ph[k+1] by about 250 ps at fast, 380 ps at tt and 590 ps at slow, so they close about 490 ps after lclk[k] at fast, 630 ps at tt and 840 ps at slow. These are closing times, not a settle budget: a bit must arrive earlier than the closing by the latches' setup time, which has not been measured, and the lanes as synthesised arrive too late at every corner (see Timing of the lanes). The next lclk[k] edge comes 160 ps or more after the closing, which is the bits' hold time. A launch at ph[k+3] came 58 to 74 ps before the closing at slow. These figures were read in schematic whole-circuit decks of commit 39bd222 with the extracted slice array (doc/notes/lane-bits-in-latch-aperture.md). Lane k weights samples 4i + k with entry (4i + k) mod 128. The thermometer is decoded after the register rather than in launch flops of its own, which saves 144 flip-flops clocked at 1 GHz.
 
 The lane's index counts its 32 entries in Gray code, and each entry is stored under the code that the index holds when the entry is due. One select bit therefore moves per cycle. Bits 4 to 1 pick one of 16 pairs of entries, and bit 0, which moves every other cycle, picks within the pair at the last level.
 
@@ -16,6 +16,23 @@ A lane that is not running holds en = 0, dm = 11111, sign = 0 and tx = 0, which 
 | trim_out | trim |
 
 The join output is named `join_closed` because `join` is a SystemVerilog keyword.
+
+## Timing of the lanes
+
+The lanes were synthesised with the script of `bench/logic_power.py` and timed unplaced in OpenSTA at the
+kit's three Liberty corners, with ideal lane clocks 250 ps apart and 20 fF on every output (a working
+script, not kept). The en bits of each lane change over this span after its lane clock:
+
+| Liberty corner | en changes after lclk[k] | Share latches close after lclk[k] |
+|---|---|---|
+| typical, 1.20 V, 25 °C | 0.46 to 0.94 ns | about 0.63 ns (tt) |
+| slow, 1.08 V, 125 °C | 0.73 to 1.48 ns | about 0.84 ns (slow) |
+| fast, 1.32 V, -40 °C | 0.31 to 0.62 ns | about 0.49 ns (fast) |
+
+In every lane and at every corner the last en bits arrive after the share latches have closed, so the
+synthesised lanes would hand the samplers part of the previous coefficient. This is a failing case, listed
+with the flow rows in `signoff/pending`. The whole-circuit benches run the RTL under d_cosim, whose outputs
+switch 28 ps after lclk, and do not show it.
 
 ## Clock gating
 

@@ -27,5 +27,6 @@ four whole mixer decks at slow with the lane clocks wired one phase later read a
 wrongly, and what remains is the fixed tone that tt and fast show as well.
 
 The RTL testbenches clock the lanes the same way, so entry 0 is now captured 5.25 to 6.25 ns after the
-release of rst_n. The logic under d_cosim switches 28 ps after lclk. A synthesised lane must settle within
-the 490 ps that the fast corner leaves, and the flow's output delays must be taken from these closings.
+release of rst_n. The logic under d_cosim switches 28 ps after lclk. The closings above are the times at which
+the latches stop capturing, not a settle budget for the flow: a bit must arrive earlier by the latches' setup
+time, which was not measured. The synthesised lanes arrive after the closings at every corner (rtl/README.md).
