@@ -90,9 +90,9 @@ The rows of the specification that wait for the numpy model (quantization spur, 
 spurs and their yield, model agreement), the calibration search, and the stock OpenROAD flow of the logic are
 not built yet. The block benches at the crossed corners of the supply and temperature ranges, with the
 passives crossed against the MOS corner, are recorded in `doc/crossings.md` (`make crossings` on commit
-76b83e5, 25 runs in 43.5 minutes, before the lane clocks were moved one phase later, which changes only the
-lane clock figures there). Every bench meets its rows there except the divider, which reaches 4 GHz against
-5 at both ss crossings as at slow. It stands in `signoff/pending`.
+949f9e7 with a comment of spice/clkgen.sp changed as in e7a67a4, 30 runs in 24.2 minutes). Every bench meets
+its rows there, and the divider works from 40 to 60 % clk4g duty at every crossing, except f_max, which
+reaches 4 GHz against 5 at both ss crossings as at slow. It stands in `signoff/pending`.
 
 ## Using it
 

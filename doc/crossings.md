@@ -12,7 +12,7 @@ the script writes in the same form, with the passives' corner crossed against th
 cells that `signoff sim` wrote for that bench. In every run slice_array is the netlist that signoff sim extracts from its layout, as in sign-off.
 Each run is one nominal run without mismatch.
 
-The 25 runs, at most 2 at a time, took 43.5 minutes, and started from commit 76b83e5.
+The 30 runs, at most 2 at a time, took 24.2 minutes, and started from commit 949f9e7 with uncommitted changes to spice/clkgen.sp.
 Each figure is judged against every row of `signoff/livarix.toml` and its included limits that
 names it, and a missed row is marked in its cell. The comparator's offset row is a sigma over
 mismatch samples, so it is not judged here, and `offset_mv` is the offset without mismatch. The runs
@@ -31,36 +31,46 @@ are kept in `build/crossings/`.
 
 | Figure | Limit | ss, wcs, 1.08 V, 85 °C | ff, bcs, 1.08 V, 85 °C | ff, bcs, 1.32 V, -40 °C | ss, bcs, 1.08 V, -40 °C | ff, wcs, 1.32 V, 85 °C |
 |---|---|---|---|---|---|---|
-| window_min_ps | ≥ 180 ps, every sample ≥ 180 ps over 8 samples | 183.5 | 205.49 | 222.89 | 182.69 | 219.21 |
-| share_join_ps | ≥ 150 ps | 182.61 | 206.87 | 220.47 | 184.74 | 218.24 |
-| sample_lead_ps | ≥ 15 ps | 38.855 | 25.125 | 15.848 | 40.479 | 16.722 |
-| transfer_reset_gap_ps | ≥ 0 ps | 40.944 | 22.195 | 13.529 | 44.144 | 12.947 |
-| edge_spacing_err_ps | ≤ 3 ps, every sample ≤ 3 ps over 8 samples | 1.59 | 0.03 | 0.018 | 1.672 | 0.034 |
-| track_join_gap_ps | none | 27.487 | 14.319 | 10.112 | 26.25 | 10.343 |
-| reset_track_gap_ps | none | 46.022 | 15.835 | 9.192 | 46.163 | 8.941 |
-| share_transfer_gap_ps | none | 3.268 | 4.639 | 2.728 | 2.896 | 3.679 |
+| window_min_ps | ≥ 180 ps, every sample ≥ 180 ps over 8 samples | 185.05 | 205.48 | 222.94 | 183.81 | 219.08 |
+| share_join_ps | ≥ 150 ps | 183.38 | 206.85 | 220.35 | 185.21 | 218.02 |
+| sample_lead_ps | ≥ 15 ps | 39.169 | 25.256 | 15.93 | 40.973 | 16.765 |
+| transfer_reset_gap_ps | ≥ 0 ps | 40.854 | 22.467 | 13.461 | 44.269 | 12.768 |
+| edge_spacing_err_ps | ≤ 3 ps, every sample ≤ 3 ps over 8 samples | 0.596 | 0.065 | 0.034 | 1.179 | 0.025 |
+| track_join_gap_ps | none | 27.553 | 14.282 | 10.113 | 26.299 | 10.362 |
+| reset_track_gap_ps | none | 46.273 | 15.91 | 9.248 | 46.319 | 9.042 |
+| share_transfer_gap_ps | none | 3.337 | 4.48 | 2.779 | 3.359 | 3.741 |
 
 ## clkgen
 
 | Figure | Limit | ss, wcs, 1.08 V, 85 °C | ff, bcs, 1.08 V, 85 °C | ff, bcs, 1.32 V, -40 °C | ss, bcs, 1.08 V, -40 °C | ff, wcs, 1.32 V, 85 °C |
 |---|---|---|---|---|---|---|
-| track_ps | 150 to 240 ps | 198.39 | 223.76 | 233.12 | 187.46 | 234.92 |
-| nonoverlap_ps | ≥ 10 ps | 20.788 | 21.765 | 14.169 | 35.656 | 12.637 |
+| track_ps | 150 to 240 ps | 193.57 | 218.6 | 230.87 | 193.66 | 231.72 |
+| nonoverlap_ps | ≥ 10 ps | 42.396 | 24.323 | 14.485 | 40.238 | 14.204 |
 | f_max_ghz | ≥ 5 GHz | 4 missed | 6 | 7 | 4 missed | 7 |
-| lclk_skew_ps | ≤ 40 ps | 23.859 | 7.598 | 4.874 | 30.249 | 4.424 |
-| phase_after_clks_min_ps | ≥ 70 ps | 105.92 | 114.69 | 119.2 | 87.107 | 119.99 |
-| phase_after_clks_max_ps | ≤ 180 ps | 157.67 | 141.18 | 136.25 | 146.26 | 135.12 |
-| clks_duty_pct | 45 to 55 % | 50.564 | 52.177 | 51.737 | 50.955 | 52.116 |
-| clks_swing_pct | ≥ 90 % | 92.143 | 102.79 | 106 | 93.402 | 104.47 |
-| ph0_rise_after_clk_ps | none | 107.97 | 156.54 | 22.955 | 99.02 | 43.949 |
-| ph0_fall_after_clk_ps | none | 81.685 | 134.37 | 9.123 | 65.698 | 31.066 |
-| idd_ma | none | 4.6874 | 5.4812 | 6.931 | 4.6887 | 6.9645 |
+| lclk_skew_ps | ≤ 40 ps | 23.386 | 8.221 | 4.761 | 29.101 | 4.348 |
+| phase_after_clks_min_ps | ≥ 70 ps | 99.599 | 113.11 | 118.53 | 88.54 | 118.59 |
+| phase_after_clks_max_ps | ≤ 180 ps | 156.71 | 144.76 | 137.63 | 147.87 | 137.04 |
+| clks_duty_pct | 45 to 55 % | 50.785 | 52.632 | 51.732 | 52.526 | 51.983 |
+| clks_swing_pct | ≥ 90 % | 92.286 | 101.91 | 105.96 | 95.901 | 104.11 |
+| ph0_rise_after_clk_ps | none | 202.19 | 205.45 | 55.241 | 200.4 | 80.728 |
+| ph0_fall_after_clk_ps | none | 166.89 | 185.15 | 42.95 | 167.81 | 68.688 |
+| idd_ma | none | 4.8811 | 5.7643 | 7.3213 | 4.8837 | 7.3322 |
 
 ## clkgen_start
 
 | Figure | Limit | ss, wcs, 1.08 V, 85 °C | ff, bcs, 1.08 V, 85 °C | ff, bcs, 1.32 V, -40 °C | ss, bcs, 1.08 V, -40 °C | ff, wcs, 1.32 V, 85 °C |
 |---|---|---|---|---|---|---|
-| start_cycles_max | ≤ 12 cycles | 7 | 3 | 3 | 8 | 3 |
+| start_cycles_max | ≤ 12 cycles | 8 | 5 | 3 | 9 | 4 |
+
+## clkgen_duty
+
+| Figure | Limit | ss, wcs, 1.08 V, 85 °C | ff, bcs, 1.08 V, 85 °C | ff, bcs, 1.32 V, -40 °C | ss, bcs, 1.08 V, -40 °C | ff, wcs, 1.32 V, 85 °C |
+|---|---|---|---|---|---|---|
+| duty_low_pct | ≤ 45 % | 40 | 40 | 40 | 40 | 40 |
+| duty_high_pct | ≥ 55 % | 60 | 60 | 60 | 60 | 60 |
+| divides | none | 1 | 1 | 1 | 1 | 1 |
+| divides_off_duty | none | 1 | 1 | 1 | 1 | 1 |
+| phase_peak_min_pct | none | 93.6 | 102.2 | 102.4 | 95.5 | 102 |
 
 ## comparator
 
