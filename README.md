@@ -35,7 +35,7 @@ clks edge in all four samplers, and no window is carried as a pulse through a ch
 
 ## Results
 
-Figures come from one whole run of `.ci/run` in a fresh clone of commit 411edc9 (the CI run, 77 minutes
+Figures come from one whole run of `.ci/run` in a fresh clone of commit f015a41 (the CI run, 54 minutes
 on eight cores). The mixer, S11, trim, sampler timing and sampler mismatch figures use the
 extracted slice array with the other blocks as schematics with junction areas and estimated wire loads; the
 clock generator and comparator figures are schematic only, and the logic rows are RTL in Icarus. The corners are tt
@@ -44,41 +44,44 @@ their reasons in `signoff/pending`, which CI prints.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
-| Conversion gain, LO 7 (cg_7_db) | -12 to -7 dB | -7.83 | -8.09 | -8.13 | met |
-| Gain at LO 59 | | -8.45 | -8.88 | -8.68 | |
-| Flatness, LO 59 less LO 7 (cg_flat_db) | ±1.5 dB | -0.62 | -0.79 | -0.55 | met |
-| Fixed tone on the IF, LO 59, 25 mV on the pin (fixed_tone_59_dbc) | ≤ -40 dBc | -26.6 | -25.2 | -25.5 | pending |
-| Fixed tone on the IF, LO 7 | | -55.3 | -45.1 | -52.0 | |
-| Power (power_mw) | ≤ 30 mW at tt | 39.03 | 30.61 | 48.56 | pending |
-| of which clkgen, samplers with output and comparator, logic | | 6.89, 26.02, 6.11 | 4.88, 19.62, 6.11 | 8.91, 33.54, 6.11 | |
-| S11, 0.0625 to 1.906 GHz (s11_max_db) | ≤ -8 dB | -7.72 | -8.30 | -7.86 | pending |
+| Conversion gain, LO 7 (cg_7_db) | -12 to -7 dB | -7.80 | -8.09 | -8.03 | met |
+| Gain at LO 59 | | -8.48 | -8.83 | -8.64 | |
+| Flatness, LO 59 less LO 7 (cg_flat_db) | ±1.5 dB | -0.68 | -0.74 | -0.61 | met |
+| Fixed tone on the IF, LO 59, 25 mV on the pin (fixed_tone_59_dbc) | ≤ -40 dBc | -26.4 | -25.3 | -26.1 | pending |
+| Fixed tone on the IF, LO 7 | | -54.3 | -45.5 | -50.4 | |
+| Power (power_mw) | ≤ 30 mW at tt | 39.32 | 30.79 | 49.02 | pending |
+| of which clkgen, samplers with output and comparator, logic | | 7.18, 26.03, 6.11 | 5.07, 19.61, 6.11 | 9.36, 33.55, 6.11 | |
+| S11, 0.0625 to 1.906 GHz (s11_max_db) | ≤ -8 dB | -7.74 | -8.31 | -7.89 | pending |
 | Trim step (step_pct) | 0.15 to 0.25 % | 0.2054 | 0.1756 | 0.2373 | met |
-| Shortest switch window, any sampler (window_min_ps) | ≥ 180 ps | 213.98 | 182.74 | 219.28 | met |
-| Slice share switches with the C_SH switch (share_join_ps) | ≥ 150 ps | 207.78 | 184.64 | 218.28 | met |
-| Bottom switch ahead of the rf switches (sample_lead_ps) | ≥ 15 ps | 23.33 | 40.43 | 16.71 | met |
-| Transfer below 20% before reset above 20% (transfer_reset_gap_ps) | ≥ 0 ps | 20.12 | 44.38 | 12.95 | met |
-| Sampling edges off 250 ps (edge_spacing_err_ps) | ≤ 3 ps | 0.015 | 1.617 | 0.030 | met |
+| Shortest switch window, any sampler (window_min_ps) | ≥ 180 ps | 214.04 | 183.98 | 219.10 | met |
+| Slice share switches with the C_SH switch (share_join_ps) | ≥ 150 ps | 207.83 | 185.74 | 218.29 | met |
+| Bottom switch ahead of the rf switches (sample_lead_ps) | ≥ 15 ps | 23.51 | 40.86 | 16.85 | met |
+| Transfer below 20% before reset above 20% (transfer_reset_gap_ps) | ≥ 0 ps | 20.39 | 44.13 | 12.78 | met |
+| Sampling edges off 250 ps (edge_spacing_err_ps) | ≤ 3 ps | 0.023 | 0.477 | 0.021 | met |
 | Divider f_max (f_max_ghz) | ≥ 5 GHz | 6 | 4 | 7 | pending at slow |
-| Track window at the clkgen pins (track_ps) | 150 to 240 ps | 222.0 | 190.0 | 235.2 | met |
-| Phase non-overlap (nonoverlap_ps) | ≥ 10 ps | 23.1 | 33.3 | 12.4 | met |
-| Phase edges after clks | 70 to 180 ps | 105 to 133 | 92 to 151 | 123 to 138 | met |
-| clks duty (clks_duty_pct) | 45 to 55 % | 52.2 | 49.8 | 51.9 | met |
-| Divider start from any ring state (start_cycles_max) | ≤ 12 cycles | 3 | 8 | 3 | met |
+| clk4g duty over which the divider works, 40 to 60 % swept (duty_low_pct, duty_high_pct) | ≤ 45 %, ≥ 55 % | 40 to 60 | 40 to 60 | 40 to 60 | met |
+| Track window at the clkgen pins (track_ps) | 150 to 240 ps | 217.9 | 191.0 | 232.3 | met |
+| Phase non-overlap (nonoverlap_ps) | ≥ 10 ps | 24.0 | 43.0 | 13.7 | met |
+| Phase edges after clks | 70 to 180 ps | 106 to 138 | 89 to 152 | 122 to 140 | met |
+| clks duty (clks_duty_pct) | 45 to 55 % | 52.1 | 52.0 | 52.0 | met |
+| Divider start from any ring state (start_cycles_max) | ≤ 12 cycles | 6 | 10 | 3 | met |
 | Comparator offset σ over 40 seeds (offset_mv) | ≤ 1.3 mV | 1.12 | 1.02 | | met |
 | Comparator decides ±1 mV in both orders (decide_ok) | 1 | 1 | 1 | 1 | met |
 | Slice array: DRC errors, LVS | 0, match | 0, match | | | met (`signoff/slice_array.toml`) |
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | met (Icarus) |
 
 Mismatch rows of the project's own, with fixed seeds (`signoff/livarix.toml`; per-seed figures and causes
-in `doc/notes/sampler-mismatch.md`):
+in `doc/notes/sampler-mismatch.md`, and for the divider in `doc/notes/clkgen-divider-mismatch.md`):
 
 | Row | Limit | tt | slow | Status |
 |---|---|---|---|---|
 | Sampler gain at +31, σ / mean over 20 seeds (smp_gain_spread) | ≤ 1.71 % at tt, ≤ 1.46 % at slow | 1.68 % | 1.45 % | met |
 | Trim step in every seed (smp_trim_step_mc) | 0.15 to 0.25 % | 0.202 to 0.208 | 0.169 to 0.180 | met |
 | Share-injection offset at +0, σ in slice weights (smp_offset_spread) | ≤ 0.3, stretch | 0.46 | 0.26 | stretch: met at slow, missed at tt |
-| Shortest window in every seed, 8 seeds (smp_window_mc) | ≥ 180 ps | | 172.4 to 183.9 ps | pending |
-| Sampling edges off 250 ps in every seed, 8 seeds (smp_skew_mc) | ≤ 3 ps | | 7.0 to 19.3 ps | pending |
+| Shortest window in every seed, 8 seeds (smp_window_mc) | ≥ 180 ps | | 155.5 to 183.2 ps | pending |
+| Sampling edges off 250 ps in every seed, 8 seeds (smp_skew_mc) | ≤ 3 ps | | 6.4 to 19.6 ps | pending |
+| Divider at 4 GHz and 50 % duty, 24 seeds at slow and at ss 1.08 V 85 °C (clk_divide_mc) | every seed | | 24 of 24 at -40 and at 85 °C | met |
+| Divider at both 45 and 55 % clk4g duty, the same seeds (clk_divide_duty_mc) | every seed | | 24 of 24 at -40 and at 85 °C | met |
 
 The power figure adds the transistors' supply power over the measured LUT period (clkgen on its own supply
 pin) to the logic's power from OpenSTA on the Yosys netlist at the activity of the LO 7 sequence, which is
@@ -147,11 +150,11 @@ in `signoff/pending`, the verdict is SIGNOFF OPEN. CI (`.ci/run`) checks the too
 
 ## Run time
 
-The whole circuit now holds 2587 MOS: 603 in each sampler, 131 in the clock generator, 42 in the comparator
+The whole circuit now holds 2607 MOS: 603 in each sampler, 151 in the clock generator, 42 in the comparator
 and 2 join switches. The mixer bench simulates 54 ns in four processes per corner (LO 7 and LO 59, each with
-the RF phase inverted), with a largest time step of 5 ps and one thread each: 29.6 to 31.3 CPU seconds per
+the RF phase inverted), with a largest time step of 5 ps and one thread each: 18.8 to 20.4 CPU seconds per
 simulated ns over the three corners in the CI run (`doc/notes/mixer-time-step.md`; a 20 ps step lost sampler windows at slow). The S11
-bench simulates 41 ns in one process per corner. The CI run took 77 minutes on eight cores, against the
+bench simulates 41 ns in one process per corner. The CI run took 54 minutes on eight cores, against the
 45 minutes aimed at: its 12 mixer and 3 S11 processes hold most of it, and they are not shortened yet.
 
 ## Design notes
