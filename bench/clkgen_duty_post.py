@@ -42,8 +42,9 @@ def main():
         table = waves.read_table(files[percent], NAMES)
         phases = [table[f"v(ph{k})"] for k in range(4)]
         vdd = table["v(vdd)"][-1]
-        steps, expected, faults = measure.phase_rotation(table["time"], phases, vdd, START, PERIOD)
-        results[percent] = measure.divides(table["time"], phases, vdd, START, PERIOD)
+        rotation = measure.phase_rotation(table["time"], phases, vdd, START, PERIOD)
+        results[percent] = measure.divides(rotation)
+        steps, expected, faults = rotation
         if percent == 50:
             peak_pct = 100 * measure.lowest_peak(table["time"], phases, START) / vdd
         print(f"{percent} % duty: {steps} of {expected} phase steps, {faults} faults", flush=True)

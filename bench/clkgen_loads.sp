@@ -16,7 +16,7 @@ xp out in vdd vdd sg13_lv_pmos w=3.57u l=0.13u as=1.214p ad=1.214p ps=7.82u pd=7
 .ends phase_input
 
 * Loads of the clock generator in the top: the phase and clock inputs of four samplers, the wire
-* estimates and the lane clock trees. One instance a device, so that each has its own mismatch.
+* estimates and the lane clock trees. Each input is an instance of its own, so that each draws its own mismatch.
 .subckt top_loads ph0 ph1 ph2 ph3 clks lclk0 lclk1 lclk2 lclk3 vdd vss
 xin0_0 ph0 vdd vss phase_input
 xin0_1 ph0 vdd vss phase_input

@@ -222,9 +222,9 @@ def phase_rotation(t, phases, vdd, start, period):
     return len(moves), expected, faults
 
 
-def divides(t, phases, vdd, start, period):
-    """True if the phases step one-hot and in order, a step a period, from start to the end."""
-    steps, expected, faults = phase_rotation(t, phases, vdd, start, period)
+def divides(rotation):
+    """True if a phase_rotation result steps one-hot and in order, a step a period, with no fault."""
+    steps, expected, faults = rotation
     return faults == 0 and abs(steps - expected) <= 1
 
 

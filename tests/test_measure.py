@@ -324,19 +324,23 @@ def phase_waves(order=(0, 1, 2, 3), step=PERIOD, width=200e-12, stop=8e-9, peaks
     return t, waves
 
 
+def divided(t, waves):
+    return measure.divides(measure.phase_rotation(t, waves, VDD, 4e-9, PERIOD))
+
+
 def test_phases_in_order_divide():
     # the step into the slot that holds the start is not counted
     t, waves = phase_waves()
     assert measure.phase_rotation(t, waves, VDD, 4e-9, PERIOD) == (15, 16, 0)
-    assert measure.divides(t, waves, VDD, 4e-9, PERIOD)
+    assert divided(t, waves)
 
 
 def test_phases_out_of_order_do_not_divide():
     t, waves = phase_waves(order=(0, 3, 2, 1))
     steps, expected, faults = measure.phase_rotation(t, waves, VDD, 4e-9, PERIOD)
-    assert faults >= 15 and not measure.divides(t, waves, VDD, 4e-9, PERIOD)
+    assert faults >= 15 and not divided(t, waves)
     t, waves = phase_waves(order=(0, 2, 1, 3))
-    assert not measure.divides(t, waves, VDD, 4e-9, PERIOD)
+    assert not divided(t, waves)
 
 
 def test_a_slow_count_does_not_divide():
@@ -344,7 +348,7 @@ def test_a_slow_count_does_not_divide():
     t, waves = phase_waves(step=1.25 * PERIOD, width=250e-12)
     steps, expected, faults = measure.phase_rotation(t, waves, VDD, 4e-9, PERIOD)
     assert expected == 16 and 11 <= steps <= 13
-    assert not measure.divides(t, waves, VDD, 4e-9, PERIOD)
+    assert not divided(t, waves)
     # half the rate: every step takes two periods
     t, waves = phase_waves(step=2 * PERIOD, width=400e-12)
     assert measure.phase_rotation(t, waves, VDD, 4e-9, PERIOD)[2] >= 7
@@ -353,14 +357,14 @@ def test_a_slow_count_does_not_divide():
 def test_overlapping_phases_do_not_divide():
     t, waves = phase_waves(width=280e-12)
     assert measure.phase_rotation(t, waves, VDD, 4e-9, PERIOD)[2] == 16
-    assert not measure.divides(t, waves, VDD, 4e-9, PERIOD)
+    assert not divided(t, waves)
 
 
 def test_a_phase_below_half_supply_is_a_missed_step():
     t, waves = phase_waves(peaks=(VDD, VDD, 0.45 * VDD, VDD))
-    assert not measure.divides(t, waves, VDD, 4e-9, PERIOD)
+    assert not divided(t, waves)
     t, waves = phase_waves(peaks=(VDD, VDD, 0.6 * VDD, VDD))
-    assert measure.divides(t, waves, VDD, 4e-9, PERIOD)
+    assert divided(t, waves)
 
 
 def test_lowest_peak_in_both_orders():
@@ -384,6 +388,12 @@ def test_phase_order_refuses_garbled_input():
         measure.phase_rotation(t, broken, VDD, 4e-9, PERIOD)
     with pytest.raises(MeasureError):
         measure.lowest_peak(t, [], 4e-9)
+
+
+def test_divides_reads_steps_and_faults():
+    assert measure.divides((15, 16, 0)) and measure.divides((16, 16, 0)) and measure.divides((17, 16, 0))
+    assert not measure.divides((14, 16, 0)) and not measure.divides((18, 16, 0))
+    assert not measure.divides((16, 16, 1))
 
 
 def test_duty_range_keeps_to_the_duties_next_to_50():

@@ -102,7 +102,7 @@ reaches 4 GHz against 5 at both ss crossings as at slow. It stands in `signoff/p
 | Port | Direction | Description |
 |---|---|---|
 | rf | in | RF input, 50 Ω, DC 0 V |
-| clk4g | in | 4 GHz sample clock, CMOS levels, 40 to 60 % duty at every corner (45 to 55 % in every mismatch seed at slow) |
+| clk4g | in | 4 GHz sample clock, CMOS levels, 40 to 60 % duty at every corner (45 to 55 % in every mismatch seed at slow; clkgen_duty and clkgen_match in the CI run, schematic) |
 | rst_n | in | reset, low active |
 | coef[767:0] | in | 128 entries of 6 bits (bit 5 sign, bits 4:0 magnitude); entry j weights sample j |
 | trim_ext | in | 1 uses trim_in |

@@ -62,6 +62,7 @@ The ring flops are kept, and three things are added.
 
 Runs of commit 949f9e7: the duty range is 40 to 60 %, the ends of the sweep, at tt, slow and fast, and
 `clkgen_match` divides in 24 of 24 seeds at slow and at ss 85 °C at 45, 50 and 55 %, with the lowest phase
-peak at 89.6 % of the supply. A design run of the same circuit also divided in all 48 seeds at 42 and 58 %.
+peak at 89.6 % of the supply. A design run of the same sizes in a copy, with junction areas written by a
+script, also divided in all 48 seeds at 42 and 58 %.
 Every clkgen, clkgen_start and sampler_timing row met before is met at the three corners. The clock
 generator draws 6.26 mA at tt in the clkgen bench, against 5.96 mA before. f_max at slow stays 4 GHz.
